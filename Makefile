@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all views test signoff commit-views clean
+.PHONY: all views test check-layout signoff commit-views clean
 
 all: views signoff
 
@@ -12,15 +12,24 @@ views:
 test:
 	$(PYTHON) -m pytest -q
 
+LAYOUT_PAIRS = hbt_pair_1x8 hbt_pair_1x8_dummy hbt_pair_2x16
+LAYOUT_RINGED = $(LAYOUT_PAIRS) ring_ptap_small ring_ntap_medium ring_ptap_large mos_row_pair
+
+# guard rings first, so that a missing ring is reported even when the gradient test also fails
+check-layout: views
+	$(PYTHON) -m crisp_rail.checks.guard_ring $(LAYOUT_RINGED:%=build/gds/%.gds)
+	$(PYTHON) -m crisp_rail.checks.gradient $(LAYOUT_PAIRS:%=build/gds/%.gds)
+
 signoff: views
 	signoff run signoff/primitives.toml
 	signoff run signoff/supervisor.toml
 
 # the committed abstracts and netlists that signoff's rebuilt check compares
+LIBRARY_CELLS = $(shell $(PYTHON) -c "from crisp_rail.catalog import CELLS; print(' '.join(c.name for c in CELLS))")
+
 commit-views: views
 	mkdir -p views/lef views/spice
-	cp build/lef/*.lef views/lef/
-	cp build/spice/*.spice views/spice/
+	for cell in $(LIBRARY_CELLS); do cp build/lef/$$cell.lef views/lef/; cp build/spice/$$cell.spice views/spice/; done
 
 clean:
 	rm -rf build

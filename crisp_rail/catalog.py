@@ -1,6 +1,10 @@
 """The library's cells, each primitive at its three sizes."""
 
 from .primitives import HbtPair, RingedMos
+from .primitives.cap_array import SIZES as CAP_ARRAYS
+from .primitives.divider import SIZES as DIVIDERS
+from .primitives.mirror import SIZES as MIRRORS
+from .primitives.mos_row import SIZES as MOS_ROWS
 
 HBT_PAIRS = (
     HbtPair("hbt_pair_1x8", (1, 8), ("BBB", "BAB", "BBB")),
@@ -14,4 +18,4 @@ GUARD_RINGS = (
     RingedMos("ring_ptap_large", "ptap1", w=5.0, l=2.0, ring_width=1.0, margin=2.0),
 )
 
-CELLS = HBT_PAIRS + GUARD_RINGS
+CELLS = HBT_PAIRS + GUARD_RINGS + MIRRORS + MOS_ROWS + DIVIDERS + CAP_ARRAYS

@@ -22,7 +22,7 @@ def microns(b: db.Box) -> tuple[float, float, float, float]:
 
 
 def cut_size(cut: str) -> float:
-    return tech().rule({"Cont": "Cnt_a", "Via1": "V1_a"}.get(cut, "Vn_a"))
+    return tech().rule({"Cont": "Cnt_a", "Via1": "V1_a", "TopVia1": "TV1_a", "TopVia2": "TV2_a"}.get(cut, "Vn_a"))
 
 
 class Canvas:
@@ -121,12 +121,12 @@ class Canvas:
 
 def macro(canvas: Canvas):
     """The LEF abstract of a finished canvas: its pins, and all other metal as obstruction."""
-    from .lef import Macro, Pin, Rect
+    from .lef import ROUTING_LAYERS, Macro, Pin, Rect
 
     cell = canvas.cell
     width, height = cell.bbox().width() / 1000, cell.bbox().height() / 1000
     pins = []
-    taken = {metal: db.Region() for metal in METALS}
+    taken = {metal: db.Region() for metal in ROUTING_LAYERS}
     for net in canvas.pins:
         rects = []
         for metal, shape in canvas.pins[net]:
@@ -136,7 +136,7 @@ def macro(canvas: Canvas):
         pins.append(Pin(net, direction, canvas.uses[net], tuple(rects)))
 
     obstructions = []
-    for metal in METALS:
+    for metal in ROUTING_LAYERS:
         drawn = db.Region(cell.begin_shapes_rec(canvas.index(metal))).merged()
         for polygon in (drawn - taken[metal]).each():
             for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):

@@ -10,7 +10,9 @@ from ..tech import tech
 from .guard_ring import GuardRing, minimum_width
 
 DEVICES = ("npn13G2",)
-UNIT_PARAMS = (("Nx", "1"), ("le", "0.9u"), ("we", "0.07u"))
+# Self-heating of a unit at 100 nA is a few microkelvin, and the kit's thermal node can stall
+# ngspice's time step, so the units are simulated without it.
+UNIT_PARAMS = (("Nx", "1"), ("le", "0.9u"), ("we", "0.07u"), ("selft", "0"))
 TERMINALS = {"A": ("ca", "b", "ea"), "B": ("cb", "b", "eb"), "D": ("vss", "vss", "vss")}
 
 WIRE = 0.30

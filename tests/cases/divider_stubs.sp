@@ -1,0 +1,21 @@
+* Ideal stand-ins for the three dividers, one resistor for each segment, set by the test's parameters
+
+.subckt divider_2tap t0 t1 vss
+Ra t0 t1 {r2_a}
+.ends divider_2tap
+
+.subckt divider_4tap t0 t1 t2 t3 vss
+Ra t0 t1 {r4_a}
+Rb t1 t2 {r4_b}
+Rc t2 t3 {r4_c}
+.ends divider_4tap
+
+.subckt divider_8tap t0 t1 t2 t3 t4 t5 t6 t7 vss
+Ra t0 t1 {r8_a}
+Rb t1 t2 {r8_b}
+Rc t2 t3 {r8_c}
+Rd t3 t4 {r8_d}
+Re t4 t5 {r8_e}
+Rf t5 t6 {r8_f}
+Rg t6 t7 {r8_g}
+.ends divider_8tap

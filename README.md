@@ -5,10 +5,19 @@ power-on reset and brown-out supervisor for a 1.2 V rail that we build from them
 frozen dataclass that checks its fields when it is built and writes three views of itself: a SPICE
 subcircuit, a GDS drawn with the kit's SG13_dev PCells inside KLayout, and a LEF abstract.
 
-| Primitive | Kit devices | Cells |
+| Primitive | Kit devices | Library cells |
 |---|---|---|
 | `HbtPair` | npn13G2 | `hbt_pair_1x8` (3x3), `hbt_pair_1x8_dummy` (5x5 with a dummy ring), `hbt_pair_2x16` (3x6) |
 | `GuardRing` | ptap1, ntap1 rings of Activ, Cont and Metal1 | `ring_ptap_small`, `ring_ntap_medium`, `ring_ptap_large`, each around one sg13_lv device |
+| `Mirror` | sg13_lv_nmos, sg13_lv_pmos | `mirror_n_1to1`, `mirror_p_1to4`, `mirror_n_1to1to2_cascode` (stacked-L) |
+| `MosRow` | sg13_lv_nmos, sg13_lv_pmos | `mos_row_pair`, `mos_row_switch`, `mos_row_inverter` |
+| `Divider` | rppd | `divider_2tap`, `divider_4tap`, `divider_8tap` |
+| `CapArray` | cap_cmim | `cap_array_1x1`, `cap_array_2x2`, `cap_array_4x4` |
+
+The library owns two layout checks that read the built GDS: `crisp_rail.checks.guard_ring` (every
+HBT and MOS device of a cell lies inside a closed, contacted tap ring of the right kind) and
+`crisp_rail.checks.gradient` (the emitters of each device of an HBT pair see the same mean of a
+linear gradient).
 
 The supervisor is not designed yet. Its specification is `signoff/supervisor.limits.toml`, and every
 open item stands in `signoff/pending`.
@@ -18,8 +27,9 @@ open item stands in `signoff/pending`.
     make          # build every view into build/ and run signoff on both configurations
     make test     # the library's tests
 
-`make views` builds the views alone, and `make commit-views` copies the LEF and SPICE views into
-`views/`, where signoff compares them with a fresh build.
+`make views` builds the views alone, `make check-layout` runs the two layout checks, and
+`make commit-views` copies the library's LEF and SPICE views into `views/`, where signoff compares
+them with a fresh build.
 
 ## Tools
 
@@ -27,7 +37,7 @@ open item stands in `signoff/pending`.
 |---|---|
 | IHP SG13G2 kit under `$PDK_ROOT` | PCells, layer table, rule values, device models |
 | KLayout (`klayout -zz`) | drawing the GDS |
-| Python 3.11 with pytest | the tests |
+| Python 3.11 with pytest and the `klayout` module | the tests and the layout checks |
 | `signoff` | sign-off: DRC, LVS, extraction, LEF, benches against the specification |
 | ngspice | the benches, run by `signoff` |
 
