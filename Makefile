@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all views test check-layout signoff commit-views clean
+.PHONY: all views test check-layout signoff commit-views clean studies study-startup study-headroom study-operating-point study-hysteresis-shorted study-emitter-ratio
 
 all: views signoff
 
@@ -23,6 +23,24 @@ check-layout: views
 signoff: views
 	signoff run signoff/primitives.toml
 	signoff run signoff/supervisor.toml
+
+# design-review studies of the supervisor, recorded in doc/studies
+studies: study-startup study-headroom study-operating-point study-hysteresis-shorted study-emitter-ratio
+
+study-startup: views
+	$(PYTHON) benches/studies/run.py startup
+
+study-headroom: views
+	$(PYTHON) benches/studies/run.py headroom
+
+study-operating-point: views
+	$(PYTHON) benches/studies/run.py operating_point
+
+study-hysteresis-shorted: views
+	$(PYTHON) benches/studies/run.py hysteresis_shorted
+
+study-emitter-ratio: views
+	$(PYTHON) benches/studies/run.py emitter_ratio_1to1
 
 # the committed abstracts and netlists that signoff's rebuilt check compares
 LIBRARY_CELLS = $(shell $(PYTHON) -c "from crisp_rail.catalog import CELLS; print(' '.join(c.name for c in CELLS))")

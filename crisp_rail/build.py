@@ -11,10 +11,14 @@ sys.path.insert(0, str(root))
 import klayout.db as db  # noqa: E402
 
 from crisp_rail.catalog import CELLS  # noqa: E402
+from crisp_rail.supervisor.parts import PARTS  # noqa: E402
 from crisp_rail.draw import macro  # noqa: E402
 from crisp_rail.lef import write_lef  # noqa: E402
 
-GROUPS = ((CELLS, out, "crisp_rail/catalog.py"),)
+GROUPS = (
+    (CELLS, out, "crisp_rail/catalog.py"),
+    (PARTS, out / "supervisor", "crisp_rail/supervisor/parts.py"),
+)
 wanted = set(only.split()) if only else None
 
 for primitives, folder, source in GROUPS:

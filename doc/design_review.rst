@@ -3,7 +3,8 @@ Design review findings
 
 The design review of the first plan found ten faults, R1 to R10, and the plan in the crisp-rail architecture now carries a fix for each of them.
 This table tracks each finding and what covers it now.
-Only build step 1 exists at present (the HbtPair and GuardRing primitives and their signoff run), so no finding is covered by a test yet, and the last column names the build step, as numbered in the Build order section of the crisp-rail architecture, that adds the cover.
+Build steps 1 to 3 exist at present: the primitives, their signoff run, and the supervisor's analog core on the schematic with the ``threshold`` bench and the studies that ``make studies`` records in ``doc/studies``.
+Where a cover does not exist yet, the last column names the build step, as numbered in the Build order section of the crisp-rail architecture, that adds it.
 
 .. list-table::
    :header-rows: 1
@@ -20,9 +21,11 @@ Only build step 1 exists at present (the HbtPair and GuardRing primitives and th
      - blocker
      - A bias lockout, ``ready``, is high only while a copy of the core current exceeds about 80% of nominal.
        It gates ``good``, clears the counter and asserts reset, and a starved comparator reads not good.
-     - The DC sweep from 0.3 V to 1.0 V printing vref, vdiv, ``good`` and ``ready`` comes with the analog core in build step 3.
-       The ``ramp`` bench at 10 ms (tt, and ss at -40 C, up and down) and the 0.7 V dip of the ``delay`` bench come in step 4.
-       None of these exists yet.
+     - The start-up study (``make study-startup``) ramps vdd from 0 to 1.0 V at 0.5 mV/us and prints vref, vdiv, ``good`` and ``ready``.
+       At tt, 27 C ``good`` stays low from 0.3 V to 1.0 V, with ``ready`` low below 0.7 V where vref is still near zero.
+       At ss, -40 C ``good`` reads 0.2 V of 0.3 V at the very start and is low from 0.35 V up, so the study is recorded as missed at 0.3 V.
+       The lockout in the design is a replica of Q1's branch that starves first, not the 80% comparison of the plan.
+       The ``ramp`` bench at 10 ms (up and down) and the 0.7 V dip of the ``delay`` bench come in step 4 and do not exist yet.
    * - R2. Timer never reaches its trip point at 125 C
      - At ff, 125 C the charge current is about 16 nA, while one off sg13_lv_nmos discharge switch leaks 29 nA to 80 nA, depending on its size.
        The capacitor stalls between 68 mV and 160 mV and reset is not released.
@@ -37,9 +40,10 @@ Only build step 1 exists at present (the HbtPair and GuardRing primitives and th
      - blocker
      - Both thresholds are taken where ``good`` switches, with ``good`` labelled in the top cell and the tap switch driven from ``good``.
        The tap is about 105 kOhm for a 5% step.
-     - The ``threshold`` bench at tt and at the slow corner, with and without the hysteresis shorted, where the shorted case must read below 20 mV.
-       The bench and the shorted-hysteresis study come in build step 3, and the ``hysteresis_shorted`` fault in step 5.
-       None of these exists yet.
+     - The ``threshold`` bench reads both thresholds on ``good`` and meets the ``hysteresis`` rows on the schematic (50 mV to 55 mV over corners and samples).
+       The shorted-hysteresis study (``make study-hysteresis-shorted``) applies ``tests/faults/hysteresis_shorted.patch`` and reads 10.1 mV at tt, 27 C and 12.1 mV at ss, -40 C, below 20 mV.
+       The tap is 4 of 72 divider units, a 4% step.
+       The ``hysteresis_shorted`` fault entry comes in step 5 and does not exist yet.
    * - R4. Release delay missed on slow power-up ramps
      - The timer starts at the rising threshold (about 1.04 V) instead of at 1.2 V.
        At the fast corner, -40 C a 100 us ramp released reset only 3 us to 4.5 us after vdd reached 1.2 V, and a 10 ms ramp released it about 1.2 ms before.
@@ -54,17 +58,20 @@ Only build step 1 exists at present (the HbtPair and GuardRing primitives and th
      - blocker
      - No diode or VGS sits on a VBE.
        In the CTAT loop Q3's collector drives an NMOS common-source stage that sets the gate of the PMOS source feeding Q3 and R2, and the PTAT mirror's diode is on the Q2 side.
-     - A DC sweep of vdd from 0.8 V to 1.2 V at ss, wcs, -40 C printing each branch current and vref (within 0.5% above 0.9 V), and the ``response`` bench at that corner.
-       Both come with the analog core in build step 3 and neither exists yet.
+     - The headroom study (``make study-headroom``) sweeps vdd from 0.8 V to 1.2 V at ss, wcs, -40 C.
+       vref moves 0.38% above 0.9 V, within the 0.5% asked, but the branch currents move 0.25% to 1.6% and the comparator tail 4.8%, so the study is recorded as missed.
+       Headroom at 0.9 V is in the analog core note, and no branch stacks a diode or VGS on a VBE.
+       The ``response`` bench comes in step 4 and does not exist yet.
    * - R6. The 1:1 emitter fault voids its run instead of failing
      - With a 1:1 pair vref drops to about 0.33 V and vth_fall to about 0.55 V, below the end of the planned ramp at 0.85 V, and the failed measure voided the run instead of failing it.
        The primitive's validation also refuses a 3x3 placement with ratio 1, and the patched copy did not build.
      - major
      - The ``threshold`` bench sweeps down to 0.3 V and prints the bound of its sweep when nothing crosses.
        The fault patch sets a legal 1:1 placement.
-     - The ``emitter_ratio_1to1`` fault, whose report must show ``spec:threshold_fall`` failing with a measured value.
-       The 1:1 emitter threshold study on the schematic comes in build step 3 and the fault in step 5.
-       Neither exists yet.
+     - The emitter-ratio study (``make study-emitter-ratio``) applies ``tests/faults/emitter_ratio_1to1.patch``, a legal 8:8 placement.
+       At tt, 27 C the bench measures a falling threshold of 1.2 V, which fails the row.
+       At ss, -40 C it measures 1.021 V, inside the row, so the study is recorded as missed there; why the reference lands near its nominal value at that corner has not been traced.
+       The ``emitter_ratio_1to1`` fault entry comes in step 5 and does not exist yet.
    * - R7. Schmitt crowbar current during the release delay
      - At tt, 27 C and 1.2 V a free CMOS Schmitt trigger on a 20 mV/us node averaged 2.2 uA over a 35 us delay with a 9.4 uA peak, putting the block at 4 uA to 8 uA.
        The planned ``current`` bench looked only after release.

@@ -1,0 +1,1 @@
+"""The supply supervisor's parts, each an instance of a library primitive."""
