@@ -90,3 +90,14 @@ def on_grid(value: float, grid: float | None = None) -> bool:
 def nm(value_um: float) -> int:
     """Microns to database units (1 nm)."""
     return int(round(value_um * 1000))
+
+
+def snap(value: float) -> float:
+    """The nearest point of the kit's grid."""
+    grid = tech().grid
+    return round(value / grid) * grid
+
+
+def kit_length(name: str) -> float:
+    """A length from the kit's tables, such as nmos_minW, in microns."""
+    return float(tech().value(name).rstrip("u"))

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from .. import validate
 from ..spice import Instance, Subckt
-from ..tech import nm, tech
+from ..tech import nm, snap, tech
 from .guard_ring import GuardRing
 
 DEVICE = "cap_cmim"
@@ -39,11 +39,6 @@ def unit_capacitance(side: float) -> float:
     area = si(tech().value("cmim_caspec")) * 1e3
     perimeter = si(tech().value("cmim_cpspec")) * 1e9
     return area * side * side + perimeter * 4 * side
-
-
-def snap(value: float) -> float:
-    grid = tech().grid
-    return round(value / grid) * grid
 
 
 def snap_up(value: float) -> float:

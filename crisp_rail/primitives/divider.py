@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from .. import validate
 from ..spice import Instance, Subckt
-from ..tech import tech
+from ..tech import kit_length, snap, tech
 from .guard_ring import GuardRing, minimum_width
 
 LETTERS = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
@@ -17,10 +17,6 @@ WIRE = 0.39
 TRACK_PITCH = 0.65
 STUB = 0.30
 FIRST_TRACK = 0.60
-
-
-def kit_length(parameter: str) -> float:
-    return float(tech().value(parameter).rstrip("u"))
 
 
 @dataclass(frozen=True)
@@ -128,8 +124,6 @@ class Divider:
         from ..draw import Canvas, microns
 
         canvas = Canvas(layout, self.name)
-        grid = tech().grid
-        snap = lambda value: round(value / grid) * grid
         params = {"w": f"{self.w:g}u", "l": f"{self.l:g}u", "b": 0}
         pitch = snap(self.w + kit_length("rppd_minPS"))
 

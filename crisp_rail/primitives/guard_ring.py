@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from .. import validate
 from ..spice import Instance, Subckt
-from ..tech import tech
+from ..tech import kit_length, snap, tech
 
 KINDS = ("ptap1", "ntap1")
 MOS_MODELS = {"ptap1": "sg13_lv_nmos", "ntap1": "sg13_lv_pmos"}
@@ -90,8 +90,8 @@ class RingedMos:
     def __post_init__(self):
         validate.name(self, "name", self.name)
         validate.choice(self, "kind", self.kind, KINDS)
-        validate.length(self, "w", self.w, float(tech().value("nmos_minW").rstrip("u")), "the kit's minimum W")
-        validate.length(self, "l", self.l, float(tech().value("nmos_minL").rstrip("u")), "the kit's minimum L")
+        validate.length(self, "w", self.w, kit_length("nmos_minW"), "the kit's minimum W")
+        validate.length(self, "l", self.l, kit_length("nmos_minL"), "the kit's minimum L")
         validate.length(self, "margin", self.margin, 0.5, "room for the gate contact and the implant edges")
         validate.length(self, "ring_width", self.ring_width, minimum_width(), "one Cont with its Activ enclosure, Cnt.a and Cnt.c")
 
@@ -134,7 +134,5 @@ class RingedMos:
         inner = canvas.cell.bbox_per_layer(canvas.index("Activ")) + canvas.cell.bbox_per_layer(canvas.index("GatPoly"))
         x0, y0, x1, y1 = microns(inner)
         m = self.margin
-        grid = tech().grid
-        snap = lambda v: round(v / grid) * grid
         GuardRing(self.kind, (snap(x0 - m), snap(y0 - m), snap(x1 + m), snap(y1 + m)), self.ring_width).draw(canvas, self.bulk)
         return canvas

@@ -5,7 +5,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .. import validate
-from .mos_row import DUMMY, RAILS, MosDevice, check_row, draw_row, kit_length, row_netlist
+from ..tech import kit_length
+from .mos_row import DUMMY, RAILS, MosDevice, check_row, draw_row, row_netlist
 
 BRANCH_LETTERS = "ABCEFGH"
 

@@ -6,8 +6,8 @@ from dataclasses import dataclass
 
 from .. import validate
 from ..spice import Instance, Subckt
-from ..tech import tech
-from .guard_ring import GuardRing, minimum_width
+from ..tech import kit_length, snap
+from .guard_ring import GuardRing
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 RAILS = {"sg13_lv_nmos": "vss", "sg13_lv_pmos": "vdd"}
@@ -22,10 +22,6 @@ GATE_NECK = 0.18
 RING_GAP = 1.0
 GROUP_GAP = 3.5
 STUB_PAD = (0.21, 0.29)
-
-
-def kit_length(name: str) -> float:
-    return float(tech().value(name).rstrip("u"))
 
 
 @dataclass(frozen=True)
@@ -105,14 +101,10 @@ def dummy_for(pattern: str, index: int, by_letter: dict[str, MosDevice]) -> MosD
 def draw_row(layout, name: str, devices: tuple[MosDevice, ...], pattern: str, ports: tuple[str, ...]):
     """Draws the row. Drain and source nets run on Metal2 tracks above the row, gates on tracks below;
     a net on both sides is joined by a Metal3 jumper at the right end. Rails reach the rings."""
-    import klayout.db as db
-
     from ..draw import Canvas, microns
 
     canvas = Canvas(layout, name)
     by_letter = {d.letter: d for d in devices}
-    grid = tech().grid
-    snap = lambda v: round(v / grid) * grid
 
     # units
     units = []
@@ -142,7 +134,6 @@ def draw_row(layout, name: str, devices: tuple[MosDevice, ...], pattern: str, po
 
     height = max(u["device"].w for u in units)
     rails = {u["device"].bulk for u in units}
-    has_pmos = "vdd" in rails
 
     # gate contacts below the channel
     for unit in units:
