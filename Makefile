@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all views test check-layout signoff commit-views clean studies study-startup study-headroom study-operating-point study-hysteresis-shorted study-emitter-ratio
+.PHONY: all views test check-layout signoff commit-views clean studies study-startup study-headroom study-operating-point study-hysteresis-shorted study-emitter-ratio study-startup-leg
 
 all: views signoff
 
@@ -10,7 +10,7 @@ views:
 	$(KLAYOUT) -zz -r crisp_rail/build.py -rd root=$(CURDIR) -rd out=build
 
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rx
 
 LAYOUT_PAIRS = hbt_pair_1x8 hbt_pair_1x8_dummy hbt_pair_2x16
 LAYOUT_RINGED = $(LAYOUT_PAIRS) ring_ptap_small ring_ntap_medium ring_ptap_large mos_row_pair
@@ -25,7 +25,7 @@ signoff: views
 	signoff run signoff/supervisor.toml
 
 # design-review studies of the supervisor, recorded in doc/studies
-studies: study-startup study-headroom study-operating-point study-hysteresis-shorted study-emitter-ratio
+studies: study-startup study-headroom study-operating-point study-hysteresis-shorted study-emitter-ratio study-startup-leg
 
 study-startup: views
 	$(PYTHON) benches/studies/run.py startup
@@ -41,6 +41,10 @@ study-hysteresis-shorted: views
 
 study-emitter-ratio: views
 	$(PYTHON) benches/studies/run.py emitter_ratio_1to1
+
+study-startup-leg: views
+	$(PYTHON) benches/studies/run.py startup_leg
+	$(PYTHON) benches/studies/run.py startup_leg_1to1
 
 # the committed abstracts and netlists that signoff's rebuilt check compares
 LIBRARY_CELLS = $(shell $(PYTHON) -c "from crisp_rail.catalog import CELLS; print(' '.join(c.name for c in CELLS))")

@@ -2,6 +2,9 @@ Mirror ratio error, output resistance and headroom
 * The ratio error is taken with each output at its input's voltage. rout is the slope over
 * vdd/2 +- 50 mV. The headroom is the output voltage below which the output conductance is more
 * than twice its value at vdd/2.
+* A broken mirror prints values that fail its rows rather than nothing. An output current that does
+* not rise over that span gives rout = 0, and a conductance that never falls to the knee's edge
+* gives the whole sweep, vdd in mV, as headroom.
 
 .param iunit = 100n
 
@@ -49,10 +52,15 @@ let io = -i(vo1)
 meas dc i_half find io at=$half
 meas dc i_low find io at=$low
 meas dc i_high find io at=$high
-let rout = 0.1 / (i_high - i_low)
-let conductance = deriv(io)
-let edge = 2 / rout
-meas dc v_knee when conductance=$&edge fall=1
+let slope = i_high - i_low
+let rout = 0
+let v_knee = $vsup
+if slope gt 0
+  let rout = 0.1 / slope
+  let conductance = deriv(io)
+  let edge = 2 / rout
+  meas dc v_knee when conductance=$&edge fall=1
+end
 let rout_n11 = rout / 1e6
 let headroom_n11 = 1000 * v_knee
 echo "rout_n11 = $&rout_n11"
@@ -63,10 +71,15 @@ let io = -i(vo31)
 meas dc i_half find io at=$half
 meas dc i_low find io at=$low
 meas dc i_high find io at=$high
-let rout = 0.1 / (i_high - i_low)
-let conductance = deriv(io)
-let edge = 2 / rout
-meas dc v_knee when conductance=$&edge fall=1
+let slope = i_high - i_low
+let rout = 0
+let v_knee = $vsup
+if slope gt 0
+  let rout = 0.1 / slope
+  let conductance = deriv(io)
+  let edge = 2 / rout
+  meas dc v_knee when conductance=$&edge fall=1
+end
 let rout_casc1 = rout / 1e6
 let headroom_casc1 = 1000 * v_knee
 echo "rout_casc1 = $&rout_casc1"

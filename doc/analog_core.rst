@@ -20,16 +20,19 @@ sense, Q3's collector bias, the PTAT share of ``vref`` and the lockout replica.
 
 **Start-up.** ``su`` is pulled up by a long PMOS whose gate is Q1's base, so the pull-up is strong
 only while the core is off, and pulled down by an NMOS copy of the core current. While ``su`` is
-high, a stacked pair of long NMOS switches pulls the mirror's gate low. The switches are long and
-stacked because a single short one leaked 10 nA to 20 nA at ff, 125 C and skewed the core.
+high, ``sv_switch_start`` (four long NMOS devices in series) pulls the mirror's gate low. Once the
+core runs, ``su`` sits within 13 mV of ground, but the switch still leaks into the mirror's gate
+node, where the leakage adds to Q2's current and skews the core. The start-up-leg study
+(``make study-startup-leg``) reads that leakage against Q1's branch at 1.2 V. The same deck read
+1.49% at ff, 125 C with the two-device switch that the core was first built with, and moved
+``vref`` by 4 mV there, so the switch is now four devices long.
 
 **CTAT loop.** Q3 (``sv_hbt_ctat``, two units) has its base on ``b3`` with R2 to ground. Its
 collector is fed by a PTAT copy (1.25 I) and drives the diode of the NMOS mirror ``sv_mirror_loop``,
 whose output sinks the diode of the PMOS mirror ``sv_mirror_ctat``. That mirror feeds ``b3`` and
 copies the same current into ``vref``. All nodes of the loop but ``b3`` are diode nodes, so ``b3``
 is the one high-impedance node. A series R-C at ``b3`` (``sv_rz``, 1.5 MOhm, and ``sv_cap_loop``,
-2 pF) makes it the dominant pole and puts a zero near the pole of the mirror's large gates. Without
-it the loop rang for tens of microseconds after power-up.
+2 pF) makes it the dominant pole and puts a zero near the pole of the mirror's large gates.
 
 **Reference.** ``vref = R3 (I_ptat + I_ctat)``. Only resistor ratios, the log of the emitter ratio
 and VBE enter it, so the sheet resistance of rppd does not move the threshold.
@@ -51,6 +54,56 @@ the core does as ``vdd`` falls. A matched BJT copies the replica's current into 
 little current means not ready, and the capacitor delays ``ready`` by several microseconds while the
 reference settles. ``good = raw AND ready``.
 
+Emitter-ratio fault
+-------------------
+
+The ``emitter_ratio_1to1`` patch gives Q1 and Q2 equal emitter areas. With equal currents the loop
+then balances only at zero current, because VBE1 = VBE2 + I R1 holds only for I = 0, and the design
+review expected ``vref`` to drop to about 0.33 V and the falling threshold to about 0.55 V. The
+emitter-ratio study instead recorded 1.2 V at tt, 27 C and 1.021 V at ss, -40 C, inside the row
+(its record at commit 35efb6d). We traced why.
+
+The core is not at zero current. The start-up leg holds it at a forced point, because ``su`` never
+falls while the core is starved. The start-up-leg study runs its deck on a patched copy as well
+(``make study-startup-leg``), and at 1.2 V it reads:
+
+=============================  ======================  ======================
+At 1.2 V                       tt, 27 C                ss, -40 C
+=============================  ======================  ======================
+Q1's branch, working core      104 nA                  73 nA
+Q1's branch, 1:1 pair          22.7 nA                 5.7 nA
+``su``, 1:1 pair               0.26 V                  0.28 V
+``vref``, 1:1 pair             0.34 V                  0.10 V
+``ready`` rises on the fall    at 1.00 V               at 1.08 V
+=============================  ======================  ======================
+
+``vdiv`` is then far above ``vref`` at every vdd, so the comparator's own output is high and
+``ready`` alone decides ``good``. At 1.2 V the high ``su`` also turns on the lockout's clear switch
+and holds ``rt`` low, so ``ready`` and ``good`` are low and the part never finds the rail good. As
+vdd falls, ``su`` falls with the pull-up's gate drive, the clear switch lets go, and ``rt``, set by
+two starved currents, rises past the sensing inverter's trip. ``ready`` and ``good`` therefore rise
+on the fall. When vdd comes back up, ``su`` rises and clears ``rt`` again, so ``good`` falls while
+vdd is rising.
+
+The threshold bench took the falling threshold as the first fall of ``good`` after the hold,
+wherever it came. A trace of ``good`` along the bench's stimulus on the patched copy showed that at
+ss, -40 C this first fall was the one on the rising half, at 1.021 V. The bench now reads the fall
+only while vdd is still falling, and a part whose ``good`` is low at the end of the hold or of the
+run reads vdd for both thresholds. With that, the emitter-ratio study reads 1.2 V at both corners
+(``make study-emitter-ratio``). The bench is tested on a stand-in whose ``good`` has this shape
+(``tests/test_threshold_bench.py``).
+
+In the working core the leg does not inject at ss, -40 C. ``su`` sits at 1.1 mV there, and the
+start-up switch passes 0.12 pA, which is 0.0002% of Q1's branch. At ff, 125 C it passed 1.49%
+with two devices, which is why the switch is now four devices long (see Start-up above).
+
+Note that the lockout is fooled by a starved core. With Q1's branch at 8% of its working value,
+``ready`` rises at 1.08 V on a slow fall at ss, -40 C. The working core is not expected to sit
+there, since its loop has a stable point at the designed current and the start-up leg keeps
+pulling until the core's own current takes ``su`` low. Still, the lockout detects a starved core
+less surely than the plan assumes. The ``ramp`` and ``delay`` benches of build step 4 check reset
+with the lockout in the loop.
+
 Device sizes
 ------------
 
@@ -69,7 +122,8 @@ Part                       Devices                                     Role
 ``sv_pair``                sg13_lv_nmos 2 x 2/4 um a side              comparator input
 ``sv_stage``               sg13_lv_pmos 1/1 um                         second stage
 ``sv_pullup``              sg13_lv_pmos 4 x 0.15/10 um in series       start-up pull-up
-``sv_switch_long``         sg13_lv_nmos 2 x 0.15/10 um in series       start-up and lockout clear
+``sv_switch_start``        sg13_lv_nmos 4 x 0.15/10 um in series       start-up
+``sv_switch_long``         sg13_lv_nmos 2 x 0.15/10 um in series       lockout clear
 ``sv_switch_tap``          sg13_lv_nmos 1/0.13 um                      hysteresis tap
 ``sv_r1``                  13 x rppd 0.5/80 um                         R1, 0.54 MOhm
 ``sv_r2``                  87 x rppd 0.5/80 um                         R2, 3.6 MOhm
@@ -105,7 +159,7 @@ Current
 -------
 
 Static supply current at 1.2 V, from the same study: 1.52 uA at tt, 27 C, 1.28 uA at ss, -40 C and
-2.07 uA at ff, 125 C. The divider takes 0.4 uA of it. The counter and oscillator still have to fit
+2.06 uA at ff, 125 C. The divider takes 0.4 uA of it. The counter and oscillator still have to fit
 in the rest of the 3 uA row.
 
 Threshold error
@@ -114,10 +168,10 @@ Threshold error
 The kit's HBT mismatch model varies each unit's area by 10% (one sigma), whatever its size, so a
 1:8 pair of single units has a delta-VBE sigma of VT x 0.1 x sqrt(1 + 1/8), 2.7 mV or 5% of
 delta-VBE, which alone would spend the whole budget. The core averages 8 and 64 units, which brings
-that to 1.8%, and the PMOS units are 4/10 um. Q3's collector bias also ran
-nearly dry at -40 C while the CTAT loop fed back half of the mirror's output current (1.25 x 78 nA
-of bias against 93 nA taken back), which made VBE3 follow every mismatch of the two currents. It
-now feeds back a quarter.
+that to 1.8%, and the PMOS units are 4/10 um. Q3's collector must also keep a good share of its
+bias, because VBE3 follows every mismatch between the bias and the current that the CTAT loop takes
+back. The loop's diode takes a quarter of the CTAT mirror's output, and at ss, -40 C the headroom
+study shows 92 nA of bias (``i_q3``) against 45 nA taken back (``i_loop``).
 
 Results of ``signoff run signoff/supervisor.toml`` on the schematic (threshold bench, 169 runs):
 
@@ -125,11 +179,15 @@ Results of ``signoff run signoff/supervisor.toml`` on the schematic (threshold b
 Corner                 Falling threshold (V)     Sigma over 40 samples     Hysteresis (mV)
 =====================  ========================  ========================  ===================
 tt, ss, ff x 3 temps   0.986 to 1.006            no mismatch               50.3 to 54.5
-ss, -40 C, 40 samples  0.983 to 1.022            0.94%                     53.9 to 55.1
-ss, 125 C, 40 samples  0.976 to 1.025            1.22%                     52.7 to 54.4
-ff, -40 C, 40 samples  0.981 to 1.019            0.92%                     50.6 to 52.0
-ff, 125 C, 40 samples  0.979 to 1.026            1.22%                     49.7 to 51.6
+ss, -40 C, 40 samples  0.975 to 1.026            0.99%                     53.5 to 55.2
+ss, 125 C, 40 samples  0.962 to 1.025            1.29%                     52.1 to 54.5
+ff, -40 C, 40 samples  0.974 to 1.023            0.97%                     50.2 to 52.1
+ff, 125 C, 40 samples  0.959 to 1.022            1.30%                     48.9 to 51.4
 =====================  ========================  ========================  ===================
 
-The plan budgeted 5% at 3 sigma. The runs show 2.8% to 3.7% at 3 sigma about a mean that lies
-between 0.986 V and 1.006 V over the corners, and the worst sample lies 24 mV inside each limit.
+The plan budgeted 5% at 3 sigma. The runs show 2.9% to 3.9% at 3 sigma about a mean that lies
+between 0.986 V and 1.006 V over the corners. The lowest value, 0.959 V at ff, 125 C, is sample 15,
+which is the lowest sample at every extreme corner, and the highest lies 24 mV inside the upper
+limit. The start-up switch gained two devices after the first build, which changes the fixed-seed
+draws of the devices after it, so these 40 samples are not the ones of that build, whose lowest
+was 0.976 V.

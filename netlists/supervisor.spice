@@ -11,7 +11,7 @@ Xmptat gp vb ncs c3 vref ra vdd sv_mirror_ptat
 * start-up: su is high while the core is off
 Xmbias ncs su rt ct o2 vss sv_mirror_bias
 Xpullup su vb vdd sv_pullup
-Xstart gp su vss vss sv_switch_long
+Xstart gp su vss vss sv_switch_start
 
 * CTAT loop: Q3 holds VBE across R2
 Xqctat c3 c3 b3 vss vss vss sv_hbt_ctat

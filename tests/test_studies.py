@@ -1,13 +1,9 @@
-import importlib.util
-import sys
-from pathlib import Path
+import math
+import subprocess
 
 import pytest
 
-spec = importlib.util.spec_from_file_location("studies", Path(__file__).parents[1] / "benches" / "studies" / "run.py")
-studies = importlib.util.module_from_spec(spec)
-sys.modules["studies"] = studies
-spec.loader.exec_module(studies)
+from tests.standin import CONFIG, ROOT, studies, variant
 
 
 def test_figure_takes_the_last_value():
@@ -34,10 +30,9 @@ def test_bounds_just_past_the_limit():
 
 
 def test_every_study_names_an_existing_patch():
-    root = Path(__file__).parents[1]
     for study in studies.STUDIES.values():
         if study.patch:
-            assert (root / study.patch).read_text().startswith("This is a deliberate test bug")
+            assert (ROOT / study.patch).read_text().startswith("This is a deliberate test bug")
 
 
 def test_outside_bound_both_sides():
@@ -49,3 +44,174 @@ def test_outside_bound_both_sides():
 def test_unknown_bound_fails():
     with pytest.raises(ValueError, match="unknown bound"):
         studies.Study("s", "R0", "c", "b", (), "f", "beside 1").judge(1.0)
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf", "NaN"])
+def test_figure_that_is_not_finite_fails(text):
+    with pytest.raises(RuntimeError, match="not a finite number"):
+        studies.figure(f"vth_fall = {text}\n", "vth_fall")
+
+
+@pytest.mark.parametrize("bound", ["below 20", "above 0.5", "outside 0.95 1.05"])
+def test_no_bound_meets_a_value_that_is_not_finite(bound):
+    study = studies.Study("s", "R0", "c", "b", (), "f", bound)
+    for value in (math.nan, math.inf, -math.inf):
+        assert not study.judge(value)
+
+
+# study decks on the stand-in supervisor of tests/cases, through signoff sim
+
+NODES_AT_0V9 = {
+    "e2": 1, "c3": 2, "ct": 4, "pd": 5, "qa": 6, "b3": 8, "g3": 9, "vref": 10,
+    "vb": 11, "vdiv": 12, "d1": 13, "gp": 14, "ra": 15, "rt": 17, "ready": 19,
+}
+
+
+def study(bench, figure, bound, prefix, config=CONFIG):
+    return studies.Study(f"standin_{bench}", "R0", str(config), bench, (("tt", 27),), figure, bound, prefix=prefix)
+
+
+def run_standin(bench, figure, bound, prefix, config=CONFIG):
+    (where, value, detail), = studies.simulate(study(bench, figure, bound, prefix, config), ROOT)
+    return value, detail
+
+
+HEADROOM = ("headroom", "headroom_worst", "below 0.5", "headroom:")
+# every branch is a switch on a resistor, so it moves with vdd: 25% at 0.9 V, or 1 - 0.6/0.9 = 33.3%
+# for the branch that ends 0.3 V above ground
+Q2_LOAD = "XM2a a vss vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1\nRa a vss 1.2meg"
+OFFSET_FIRST = (Q2_LOAD, Q2_LOAD.replace("a vss 1.2meg", "a off 1.2meg")), ("Rc c off 1.2meg", "Rc c vss 1.2meg")
+OFFSET_LAST = (
+    ("Rc c off 1.2meg", "Rc c vss 1.2meg"),
+    ("XM4e e vdd vss vss", "XM4e e vdd last vss"),
+    (".ends standin_bias", "Vlast last vss 0.3\n.ends standin_bias"),
+)
+
+
+def branch(detail, name):
+    (line,) = [line for line in detail if line.startswith(f"{name} ")]
+    return float(line.split()[2])
+
+
+def test_headroom_against_hand_values():
+    value, detail = run_standin(*HEADROOM)
+    assert value == pytest.approx(100 / 3, abs=0.5)
+    assert branch(detail, "i_sense") == pytest.approx(100 / 3, abs=0.5)
+    for name in ("i_q2", "i_q1", "i_q3", "i_tail", "vref"):
+        assert branch(detail, name) == pytest.approx(25, abs=0.5)
+
+
+@pytest.mark.parametrize("edits, worst", [(OFFSET_FIRST, "i_q2"), (OFFSET_LAST, "i_tail")], ids=["first", "last"])
+def test_headroom_worst_in_either_order(tmp_path, edits, worst):
+    value, detail = run_standin(*HEADROOM, config=variant(tmp_path, *edits))
+    assert value == pytest.approx(100 / 3, abs=0.5)
+    assert branch(detail, worst) == pytest.approx(100 / 3, abs=0.5)
+    assert branch(detail, "i_sense") == pytest.approx(25, abs=0.5)
+
+
+@pytest.mark.parametrize(
+    "edit",
+    [("XM2a a vss vdd vdd", "XM2a a vdd vdd vdd"), (Q2_LOAD, Q2_LOAD.replace("a vss 1.2meg", "a vdd 1.2meg"))],
+    ids=["switched_off", "no_current"],
+)
+def test_dead_branch_fails_headroom(tmp_path, edit):
+    value, detail = run_standin(*HEADROOM, config=variant(tmp_path, edit))
+    assert value == 1000 and branch(detail, "i_q2") == 1000
+    assert not study(*HEADROOM).judge(value)
+
+
+def test_operating_point_against_hand_values():
+    # ladder 1 uA, nine branches 1 uA each, the offset branch 0.75 uA, good and rst_n 0.12 uA each,
+    # start-up switch 0.1 uA
+    value, detail = run_standin("operating_point", "idd", "below 3", "node:")
+    assert value == pytest.approx(11.09, rel=0.01)
+    levels = dict(line.split() for line in detail[1:])
+    for node, tap in NODES_AT_0V9.items():
+        assert float(levels[node]) == pytest.approx(0.9 * tap / 20, abs=1e-3), node
+    assert float(levels["good"]) < 1e-3 and float(levels["o1"]) == pytest.approx(0.9, abs=1e-3)
+
+
+def test_missing_node_fails_operating_point(tmp_path):
+    config = variant(tmp_path, ("Rl4 o2 ct 60k", "Rl4 o2 cx 60k"), ("Rl5 ct pd 60k", "Rl5 cx pd 60k"))
+    with pytest.raises(RuntimeError, match=r"no such vector as v\(xdut.ct\)"):
+        run_standin("operating_point", "idd", "below 3", "node:", config=config)
+
+
+def test_startup_against_hand_values():
+    value, detail = run_standin("startup", "good_below_threshold", "below 0.5", "startup:")
+    assert value == 0
+    rows = {round(float(line.split()[0]), 2): [float(x) for x in line.split()[1:]] for line in detail[1:]}
+    assert rows[0.6] == pytest.approx([0.30, 0.36, 0.0, 0.57], abs=1e-3)
+
+
+def test_early_good_fails_startup(tmp_path):
+    config = variant(tmp_path, (".model threshold sw vt=1.025", ".model threshold sw vt=0.875"))
+    value, _ = run_standin("startup", "good_below_threshold", "below 0.5", "startup:", config=config)
+    assert value == 1
+
+
+def test_refused_configuration_fails_whatever_is_on_disk(tmp_path):
+    refused = study("startup", "good_below_threshold", "below 0.5", "startup:", config="tests/cases/standin_refused.toml")
+    old = ROOT / "build" / "studies" / refused.name / "tt_27" / "spec" / "startup" / "tt_temp_27.0" / "run.log"
+    old.parent.mkdir(parents=True, exist_ok=True)
+    old.write_text("good_below_threshold = 0\n")
+    (tmp_path / f"{refused.name}.txt").write_text("old record\n")
+    with pytest.raises(RuntimeError, match="did not run"):
+        studies.run(refused, tmp_path)
+    assert (tmp_path / f"{refused.name}.txt").read_text() == "old record\n"
+    assert not old.exists()
+
+
+def summary_case(tmp_path, code, stdout, log=True):
+    study = studies.Study("s", "R0", "c", "threshold", (), "vth_fall", "outside 0.95 1.05")
+    if log:
+        path = tmp_path / "spec" / "threshold" / "ss_temp_-40.0" / "run.log"
+        path.parent.mkdir(parents=True)
+        path.write_text("vth_fall = 1.2\n")
+    done = subprocess.CompletedProcess([], code, stdout, "")
+    return lambda: studies.run_log(study, "ss", -40, done, tmp_path)
+
+
+RAN = "threshold ss temp=-40.0: vth_rise=none, vth_fall=1.2, hysteresis=2.2e-13\n"
+MISSED = "row threshold_fall, missed on the schematic: 1.2 V (at least 0.95, at most 1.05) at ss temp=-40.0\n"
+
+
+@pytest.mark.parametrize("code, stdout", [(0, RAN), (1, RAN + MISSED)], ids=["met", "missed_row"])
+def test_run_that_ran_is_read(tmp_path, code, stdout):
+    assert summary_case(tmp_path, code, stdout)() == "vth_fall = 1.2\n"
+
+
+@pytest.mark.parametrize(
+    "code, stdout, log",
+    [
+        (2, "SIGNOFF ERROR: unknown setting spare\n", True),
+        (1, RAN, True),
+        (1, "threshold ss temp=-40.0: ngspice: Error: no such vector; see run.log\n", True),
+        (0, "threshold ss temp=27.0: vth_fall=1.0\n", True),
+        (0, RAN + RAN, True),
+        (0, RAN, False),
+    ],
+    ids=["refused", "exit_without_missed_row", "voided", "other_run", "reported_twice", "no_log"],
+)
+def test_run_that_did_not_run_fails(tmp_path, code, stdout, log):
+    with pytest.raises(RuntimeError):
+        summary_case(tmp_path, code, stdout, log)()
+
+
+LEG = ("startup_leg", "start_share", "below 1", "leg:")
+
+
+def test_startup_leg_against_hand_values():
+    # 0.1 uA through the start-up switch against 4 x 1 uA in Q1's branch
+    share, detail = run_standin(*LEG)
+    assert share == pytest.approx(2.5, rel=0.02)
+    core, _ = run_standin("startup_leg", "i_core", "below 40", "leg:")
+    assert core == pytest.approx(4000, rel=0.01)
+    assert detail[1] == "on_fall ready_rises_at=0 good_rises_at=0 (0 for none)"
+
+
+def test_startup_leg_reads_good_rising_on_the_fall(tmp_path):
+    config = variant(tmp_path, ("Sgood vdd good vdd vss threshold", "Sgood vdd good vss vdd inverted"), (".model threshold sw", ".model inverted sw vt=-1.0 vh=0\n.model threshold sw"))
+    _, detail = run_standin(*LEG, config=config)
+    rises = float(detail[1].split()[2].split("=")[1])
+    assert rises == pytest.approx(1.0, abs=2e-3)

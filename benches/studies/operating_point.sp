@@ -8,14 +8,26 @@ Cload rst_n 0 100f
 
 .control
 tran 0.1u 210u 0 0.5u
+if time[length(time) - 1] < 209.9u
+  echo "node: the transient stopped at $&time[length(time) - 1] s"
+  quit 1
+end
+
+* a meas that fails leaves its vector as it was, so each starts from -1000
+echo "node: name volts_at_0.9V"
+foreach node vb gp e2 b3 c3 g3 vref vdiv ct d1 o1 ra qa pd rt ready good
+  let level = -1000
+  meas tran level find v(xdut.$node) at=205u
+  if level < -999
+    echo "node: $node missing"
+    quit 1
+  end
+  echo "node: $node $&level"
+end
+
 meas tran idd_uA avg i(vsup) from=90u to=100u
 let idd = -1e6 * idd_uA
 echo "idd = $&idd"
-echo "node: name volts_at_0.9V"
-foreach node vb gp e2 b3 c3 g3 vref vdiv ct d1 o1 ra qa pd rt ready good
-  meas tran level find v(xdut.$node) at=205u
-  echo "node: $node $&level"
-end
 .endc
 
 .end

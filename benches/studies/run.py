@@ -1,12 +1,14 @@
 """Runs one design-review study with signoff sim and writes its record to doc/studies/NAME.txt.
 
 A study on a planted fault applies its patch to a copy of the project, rebuilds the views there and
-simulates the copy. A run that gives no figure stops the study with an error; a figure outside the
-study's bound is recorded as missed.
+simulates the copy. Each run writes to a folder that is emptied first. A run that signoff refused or
+voided, or that printed no finite figure, stops the study with an error before anything is recorded;
+a figure outside the study's bound is recorded as missed.
 """
 
 from __future__ import annotations
 
+import math
 import re
 import shutil
 import subprocess
@@ -31,6 +33,8 @@ class Study:
     patch: str = ""
 
     def judge(self, value: float) -> bool:
+        if not math.isfinite(value):
+            return False
         kind, *limits = self.bound.split()
         if kind == "below":
             return value < float(limits[0])
@@ -49,50 +53,64 @@ STUDIES = {
         Study("operating_point", "R5", "signoff/studies.toml", "operating_point", (("tt", 27), ("ss", -40), ("ff", 125)), "idd", "below 3", prefix="node:"),
         Study("hysteresis_shorted", "R3", "signoff/supervisor.toml", "threshold", (("tt", 27), ("ss", -40)), "hysteresis", "below 20", patch="tests/faults/hysteresis_shorted.patch"),
         Study("emitter_ratio_1to1", "R6", "signoff/supervisor.toml", "threshold", (("tt", 27), ("ss", -40)), "vth_fall", "outside 0.95 1.05", patch="tests/faults/emitter_ratio_1to1.patch"),
+        Study("startup_leg", "R6", "signoff/studies.toml", "startup_leg", (("tt", 27), ("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125)), "start_share", "below 1", prefix="leg:"),
+        Study("startup_leg_1to1", "R6", "signoff/studies.toml", "startup_leg", (("tt", 27), ("ss", -40)), "i_core", "below 40", prefix="leg:", patch="tests/faults/emitter_ratio_1to1.patch"),
     )
 }
+
+
+FIGURES = re.compile(r"\w+=[^\s,]+(, \w+=[^\s,]+)*")
 
 
 def figure(log: str, name: str) -> float:
     found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", log, re.MULTILINE)
     if not found:
         raise RuntimeError(f"the run printed no {name}")
-    return float(found[-1])
+    value = float(found[-1])
+    if not math.isfinite(value):
+        raise RuntimeError(f"the run printed {name} = {found[-1]}, which is not a finite number")
+    return value
+
+
+def run_log(study: Study, corner: str, temp: int, done: subprocess.CompletedProcess, folder: Path) -> str:
+    """The log of one run, once signoff's exit status and summary show that it ran and was not voided."""
+    where = f"{study.bench} {corner} temp={float(temp)}"
+    printed = f"{done.stdout}{done.stderr}"
+    missed = re.search(r"^row \S+, missed ", done.stdout, re.MULTILINE)
+    if done.returncode not in (0, 1) or (done.returncode == 1 and not missed):
+        raise RuntimeError(f"signoff sim did not run {where} (exit {done.returncode}):\n{printed}")
+    summary = [line[len(where) + 2 :] for line in done.stdout.splitlines() if line.startswith(f"{where}: ")]
+    if len(summary) != 1 or not FIGURES.fullmatch(summary[0]):
+        raise RuntimeError(f"signoff sim voided {where} or did not report it:\n{printed}")
+    log = folder / "spec" / study.bench / f"{corner}_temp_{float(temp)}" / "run.log"
+    if not log.is_file():
+        raise RuntimeError(f"{where} left no log in {folder}:\n{printed}")
+    return log.read_text()
+
+
+def run_once(study: Study, corner: str, temp: int, root: Path) -> str:
+    folder = root / "build" / "studies" / study.name / f"{corner}_{temp}"
+    shutil.rmtree(folder, ignore_errors=True)
+    command = [
+        "signoff", "sim", study.config, study.bench, "--corner", corner, "--at", f"temp={temp}",
+        "--schematic", "--samples", "0", "--out", str(folder),
+    ]
+    done = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    return run_log(study, corner, temp, done, folder)
 
 
 def simulate(study: Study, root: Path) -> list[tuple[str, float, list[str]]]:
     results = []
     for corner, temp in study.runs:
-        command = ["signoff", "sim", study.config, study.bench, "--corner", corner, "--at", f"temp={temp}", "--schematic", "--samples", "0"]
-        done = subprocess.run(command, cwd=root, capture_output=True, text=True)
-        logs = sorted((root / "build" / "signoff").glob(f"{Path(study.config).stem}.sim.{study.bench}/spec/{study.bench}/{corner}_temp_{float(temp)}/run.log"))
-        # a missed row makes signoff sim exit non-zero, so the run is judged by its log alone
-        if not logs:
-            raise RuntimeError(f"{study.name} at {corner} {temp} C did not run:\n{done.stdout}{done.stderr}")
-        log = logs[0].read_text()
+        log = run_once(study, corner, temp, root)
         lines = [line[len(study.prefix):].strip() for line in log.splitlines() if study.prefix and line.startswith(study.prefix)]
         results.append((f"{corner} {temp} C", figure(log, study.figure), lines))
     return results
 
 
-def main(name: str) -> int:
-    study = STUDIES[name]
-    root = ROOT
-    scratch = None
-    if study.patch:
-        scratch = Path(tempfile.mkdtemp(prefix=f"study_{name}_"))
-        root = scratch / "project"
-        shutil.copytree(ROOT, root, ignore=shutil.ignore_patterns("build", ".git"))
-        subprocess.run(["patch", "-p1", "-i", str(ROOT / study.patch)], cwd=root, check=True, capture_output=True)
-        subprocess.run(["make", "views"], cwd=root, check=True, capture_output=True)
-    try:
-        results = simulate(study, root)
-    finally:
-        if scratch:
-            shutil.rmtree(scratch)
-
+def record(study: Study, results: list[tuple[str, float, list[str]]]) -> str:
     lines = [
-        f"# Generated by benches/studies/run.py {name}; do not edit.",
+        f"# Generated by benches/studies/run.py {study.name}; do not edit.",
         f"# Design-review finding {study.finding}. Bench {study.bench} of {study.config}, on the schematic"
         + (f", with {study.patch} applied to a copy." if study.patch else "."),
         f"# Bound: {study.figure} {study.bound}.",
@@ -103,15 +121,33 @@ def main(name: str) -> int:
         verdicts.append(met)
         lines.append(f"{where}: {study.figure} = {value:g} ({'met' if met else 'missed'})")
         lines += [f"  {line}" for line in detail]
-    lines.append(f"study {name}: {'met' if all(verdicts) else 'missed'}")
-    text = "\n".join(lines) + "\n"
-    (ROOT / "doc" / "studies").mkdir(parents=True, exist_ok=True)
-    (ROOT / "doc" / "studies" / f"{name}.txt").write_text(text)
-    print(text, end="")
-    return 0
+    lines.append(f"study {study.name}: {'met' if all(verdicts) else 'missed'}")
+    return "\n".join(lines) + "\n"
+
+
+def run(study: Study, records: Path) -> str:
+    root = ROOT
+    scratch = None
+    if study.patch:
+        scratch = Path(tempfile.mkdtemp(prefix=f"study_{study.name}_"))
+        root = scratch / "project"
+        shutil.copytree(ROOT, root, ignore=shutil.ignore_patterns("build", ".git"))
+        subprocess.run(["patch", "-p1", "-i", str(ROOT / study.patch)], cwd=root, check=True, capture_output=True)
+        subprocess.run(["make", "views"], cwd=root, check=True, capture_output=True)
+    try:
+        text = record(study, simulate(study, root))
+    finally:
+        if scratch:
+            shutil.rmtree(scratch)
+    records.mkdir(parents=True, exist_ok=True)
+    (records / f"{study.name}.txt").write_text(text)
+    return text
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in STUDIES:
         sys.exit(f"usage: run.py {{{'|'.join(STUDIES)}}}")
-    sys.exit(main(sys.argv[1]))
+    try:
+        print(run(STUDIES[sys.argv[1]], ROOT / "doc" / "studies"), end="")
+    except (RuntimeError, ValueError) as error:
+        sys.exit(f"study {sys.argv[1]} did not run: {error}")

@@ -11,16 +11,30 @@ Cload rst_n 0 100f
 
 .control
 tran 1u 2000u 0 2u
-let worst_good_below = 0
+if time[length(time) - 1] < 1999u
+  echo "startup: the transient stopped at $&time[length(time) - 1] s"
+  quit 1
+end
+
+* a meas that fails leaves its vector as it was, so each starts from -1000
 let k = 0
 echo "startup: vdd vref vdiv good ready"
 while k < 15
   let level = 0.3 + 0.05 * k
   let t_at = level / 0.5e3
+  let vr = -1000
+  let vd = -1000
+  let gd = -1000
+  let rd = -1000
   meas tran vr find v(xdut.vref) at=$&t_at
   meas tran vd find v(xdut.vdiv) at=$&t_at
   meas tran gd find v(xdut.good) at=$&t_at
   meas tran rd find v(xdut.ready) at=$&t_at
+  let missing = (vr lt -999) + (vd lt -999) + (gd lt -999) + (rd lt -999)
+  if missing > 0
+    echo "startup: a node is missing at vdd = $&level"
+    quit 1
+  end
   echo "startup: $&level $&vr $&vd $&gd $&rd"
   let k = k + 1
 end

@@ -75,6 +75,7 @@ NAND = MosRow(
     ("a", "b", "y", "vdd", "vss"),
 )
 SWITCH_LONG = switch("sv_switch_long", 0.15, 10.0, 2)
+SWITCH_START = switch("sv_switch_start", 0.15, 10.0, 4)
 SWITCH_TAP = switch("sv_switch_tap", 1.0, 0.13, 1)
 
 R1 = resistor("sv_r1", 13)
@@ -90,6 +91,6 @@ C_READY = CapArray("sv_cap_ready", 9.0, 2, 2)
 PARTS = (
     HBT_CORE, HBT_CTAT, HBT_REPLICA,
     MIRROR_PTAT, MIRROR_CTAT, MIRROR_REPLICA, MIRROR_BIAS, MIRROR_LOOP, MIRROR_LOAD,
-    PAIR, STAGE, PULLUP, INVERTER, STARVED, NAND, SWITCH_LONG, SWITCH_TAP,
+    PAIR, STAGE, PULLUP, INVERTER, STARVED, NAND, SWITCH_LONG, SWITCH_START, SWITCH_TAP,
     R1, R2, R3, RX, RZ, DIVIDER, C_LOOP, C_READY,
 )

@@ -2,12 +2,14 @@
 
 Run from the repository root:
 KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r tests/cases/make_hbt_cases.py
+and add -rd out=FOLDER to write the cases elsewhere.
 """
 
 import sys
 from pathlib import Path
 
 here = Path(__file__).resolve().parent
+out = Path(globals().get("out", here))
 sys.path.insert(0, str(here.parent.parent))
 
 import klayout.db as db  # noqa: E402
@@ -31,6 +33,6 @@ for pair in CASES:
     options.format = "GDS2"
     options.gds2_libname = NOTE
     options.gds2_write_timestamps = False
-    layout.write(str(here / f"{pair.name}.gds"), options)
-    (here / f"{pair.name}.spice").write_text(f"* {NOTE}\n" + pair.spice())
+    layout.write(str(out / f"{pair.name}.gds"), options)
+    (out / f"{pair.name}.spice").write_text(f"* {NOTE}\n" + pair.spice())
     print(pair.name, "written")

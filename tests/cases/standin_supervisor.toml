@@ -1,0 +1,29 @@
+# The supervisor's decks on a stand-in whose figures are known by hand
+include = "signoff/supervisor.limits.toml"
+
+[[cell]]
+name = "supervisor"
+layout = ""
+schematic = "tests/cases/standin_supervisor.spice"
+
+[[bench]]
+name = "startup"
+deck = "benches/studies/startup.sp"
+
+[[bench]]
+name = "headroom"
+deck = "benches/studies/headroom.sp"
+
+[[bench]]
+name = "operating_point"
+deck = "benches/studies/operating_point.sp"
+
+[[bench]]
+name = "threshold"
+deck = "benches/threshold.sp"
+may_fail = ["t_fall", "vth_rise"]
+
+[[bench]]
+name = "startup_leg"
+deck = "benches/studies/startup_leg.sp"
+may_fail = ["t_ready", "t_good"]
