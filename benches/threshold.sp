@@ -4,8 +4,8 @@ Threshold: falling and rising brown-out thresholds, read where good switches
 * and returns to {vdd}. The falling threshold is the first fall of good after the hold, while vdd is
 * still falling; the rising one is its last rise after the dip, so a start-up glitch below the window
 * cannot stand in for it. Where good does not switch, the bound of the sweep is printed (0.3 V falling,
-* {vdd} rising), and a part whose good is low at the end of the hold or of the run reads {vdd} for
-* both, since it never found the rail good. Each of these fails the rows.
+* {vdd} rising). A part whose good is low at the end of the hold reads {vdd} as its falling threshold,
+* and one whose good is low at the end of the run reads {vdd} as its rising one. Each fails the rows.
 
 
 

@@ -88,8 +88,9 @@ vdd is rising.
 The threshold bench took the falling threshold as the first fall of ``good`` after the hold,
 wherever it came. A trace of ``good`` along the bench's stimulus on the patched copy showed that at
 ss, -40 C this first fall was the one on the rising half, at 1.021 V. The bench now reads the fall
-only while vdd is still falling, and a part whose ``good`` is low at the end of the hold or of the
-run reads vdd for both thresholds. With that, the emitter-ratio study reads 1.2 V at both corners
+only while vdd is still falling. A part whose ``good`` is low at the end of the hold reads vdd as
+its falling threshold, and one whose ``good`` is low at the end of the run reads vdd as its rising
+one. With that, the emitter-ratio study reads 1.2 V at both corners
 (``make study-emitter-ratio``). The bench is tested on a stand-in whose ``good`` has this shape
 (``tests/test_threshold_bench.py``).
 
