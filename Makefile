@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all views test check-layout signoff commit-views clean studies study-startup study-headroom study-operating-point study-hysteresis-shorted study-emitter-ratio study-startup-leg
+.PHONY: all views test check-layout signoff commit-views clean studies study-startup study-headroom study-operating-point study-hysteresis-shorted study-emitter-ratio study-startup-leg study-leakage timer study-release-fall
 
 all: views signoff
 
@@ -45,6 +45,21 @@ study-emitter-ratio: views
 study-startup-leg: views
 	$(PYTHON) benches/studies/run.py startup_leg
 	$(PYTHON) benches/studies/run.py startup_leg_1to1
+
+# the timer's benches at a few points, outside CI; each count costs several core-minutes
+TIMER_STUDIES = timer_delay_tt timer_delay_ff timer_current timer_ramp_power_up timer_ramp_100u timer_ramp_slow timer_ramp_slow_cold
+
+timer: views
+	$(MAKE) -j5 $(TIMER_STUDIES:%=timer-%)
+
+timer-%:
+	$(PYTHON) benches/studies/run.py $*
+
+study-leakage: views
+	$(PYTHON) benches/studies/leakage.py
+
+study-release-fall: views
+	$(PYTHON) benches/studies/run.py release_fall
 
 # the committed abstracts and netlists that signoff's rebuilt check compares
 LIBRARY_CELLS = $(shell $(PYTHON) -c "from crisp_rail.catalog import CELLS; print(' '.join(c.name for c in CELLS))")

@@ -9,16 +9,26 @@ Threshold: falling and rising brown-out thresholds, read where good switches
 
 
 
-Vsup vdd 0 pwl(0 0 1.0u {vdd} 51.0u {vdd} 52.0u 1.1 166.3u 0.9 176.3u 0.3 186.3u 0.9 300.6u 1.1 301.6u {vdd} 306.6u {vdd})
+* the power-up is cut into 50 ns pieces, whose corners keep the time step short there: with one
+* piece the step grew to 0.1 us and stalled near 0.3 V at ss, -40 C on some mismatch samples
+Vsup vdd 0 pwl(0 0
++ 50n {0.05 * vdd} 100n {0.10 * vdd} 150n {0.15 * vdd} 200n {0.20 * vdd} 250n {0.25 * vdd}
++ 300n {0.30 * vdd} 350n {0.35 * vdd} 400n {0.40 * vdd} 450n {0.45 * vdd} 500n {0.50 * vdd}
++ 550n {0.55 * vdd} 600n {0.60 * vdd} 650n {0.65 * vdd} 700n {0.70 * vdd} 750n {0.75 * vdd}
++ 800n {0.80 * vdd} 850n {0.85 * vdd} 900n {0.90 * vdd} 950n {0.95 * vdd}
++ 1.0u {vdd} 51.0u {vdd} 52.0u 1.1 166.3u 0.9 176.3u 0.3 186.3u 0.9 300.6u 1.1 301.6u {vdd} 306.6u {vdd})
 Crail vdd 0 50p
 Xdut vdd 0 rst_n supervisor
 Cload rst_n 0 100f
 
 .control
-tran 0.1u 306.6u 0 0.5u
+* A step of 0.25 us stalls less often at the timer's edges but costs half as much again, which CI
+* cannot hold.
+tran 10n 306.6u 0 0.5u
 * a run that stopped early prints nothing, so that it cannot pass for a measurement
 if time[length(time) - 1] < 306.5u
-  echo "threshold: the transient stopped at $&time[length(time) - 1] s"
+  let tlast = time[length(time) - 1]
+  echo "threshold: the transient stopped at $&tlast s"
   quit 1
 end
 let half = 0.5 * v(vdd)

@@ -6,8 +6,8 @@ PTAT current and a CTAT current summed into one resistor, an rppd divider scales
 and a two-stage comparator sets ``good`` while ``vdiv`` is above ``vref``. A bias lockout, ``ready``,
 holds ``good`` low until the reference can be trusted. The schematic of record is
 ``netlists/supervisor.spice``, and every instance in it is a library primitive listed in
-``crisp_rail/supervisor/parts.py``. The delay counter and the output stage are not built yet, so
-``rst_n`` is ``good`` through two inverters.
+``crisp_rail/supervisor/parts.py``. The release timer and the output stage that make ``rst_n`` from
+``good`` and ``ready`` are described in the timer note.
 
 Topology
 --------
@@ -44,13 +44,15 @@ rising threshold about 4% above the falling one. The switch follows ``good``, no
 
 **Comparator.** An NMOS pair (``sv_pair``, 4/4 um a side) with a PMOS mirror load, then a PMOS
 common-source stage (``sv_stage``) whose NMOS load is a copy of the core current. ``raw`` is its
-output through two inverters.
+output through a starved inverter (0.15/4 um) and a minimum inverter. The stage output slews at tens
+of nanoamps, and a full-size inverter on it drew up to 50 uA while ``good`` switched.
 
 **Bias lockout.** A replica of Q1's branch (``sv_rx``, 2 MOhm, over the diode of
 ``sv_hbt_replica``) carries a half-size PTAT copy with 0.1 V more drop than Q1, so it starves before
 the core does as ``vdd`` falls. A matched BJT copies the replica's current into the PMOS mirror
 ``sv_mirror_replica``, which charges ``rt`` (0.49 pF) against a quarter-size core copy. ``ready`` is
-``rt`` read by a current-starved inverter. At power-up ``rt`` starts at zero, so no current or too
+``rt`` read by two current-starved inverters, because ``rt`` creeps up at a few nanoamps and a
+full-size reader drew up to 150 uA as ``ready`` rose. At power-up ``rt`` starts at zero, so no current or too
 little current means not ready, and the capacitor delays ``ready`` by several microseconds while the
 reference settles. ``good = raw AND ready``.
 
@@ -174,21 +176,24 @@ bias, because VBE3 follows every mismatch between the bias and the current that 
 back. The loop's diode takes a quarter of the CTAT mirror's output, and at ss, -40 C the headroom
 study shows 92 nA of bias (``i_q3``) against 45 nA taken back (``i_loop``).
 
-Results of ``signoff run signoff/supervisor.toml`` on the schematic (threshold bench, 169 runs):
+Results of ``signoff run signoff/supervisor.toml`` on the schematic with the release timer in place,
+and the threshold bench's step capped at 0.25 us (169 runs, of which 3 at ss, -40 C stalled
+ngspice's time step and gave no value). CI runs the bench with a 0.5 us step, at which more samples
+stall (see the timer note):
 
 =====================  ========================  ========================  ===================
-Corner                 Falling threshold (V)     Sigma over 40 samples     Hysteresis (mV)
+Corner                 Falling threshold (V)     Sigma over the samples    Hysteresis (mV)
 =====================  ========================  ========================  ===================
-tt, ss, ff x 3 temps   0.986 to 1.006            no mismatch               50.3 to 54.5
-ss, -40 C, 40 samples  0.975 to 1.026            0.99%                     53.5 to 55.2
-ss, 125 C, 40 samples  0.962 to 1.025            1.29%                     52.1 to 54.5
-ff, -40 C, 40 samples  0.974 to 1.023            0.97%                     50.2 to 52.1
-ff, 125 C, 40 samples  0.959 to 1.022            1.30%                     48.9 to 51.4
+tt, ss, ff x 3 temps   0.985 to 1.004            no mismatch               53.1 to 59.0
+ss, -40 C, 37 samples  0.985 to 1.026            1.04%                     58.3 to 60.1
+ss, 125 C, 40 samples  0.973 to 1.029            1.35%                     56.1 to 58.4
+ff, -40 C, 40 samples  0.983 to 1.024            1.01%                     54.4 to 55.9
+ff, 125 C, 40 samples  0.970 to 1.026            1.36%                     52.1 to 54.6
 =====================  ========================  ========================  ===================
 
-The plan budgeted 5% at 3 sigma. The runs show 2.9% to 3.9% at 3 sigma about a mean that lies
-between 0.986 V and 1.006 V over the corners. The lowest value, 0.959 V at ff, 125 C, is sample 15,
-which is the lowest sample at every extreme corner, and the highest lies 24 mV inside the upper
-limit. The start-up switch gained two devices after the first build, which changes the fixed-seed
-draws of the devices after it, so these 40 samples are not the ones of that build, whose lowest
-was 0.976 V.
+The plan budgeted 5% at 3 sigma. The runs show 3.0% to 4.1% at 3 sigma about a mean that lies
+between 0.985 V and 1.004 V over the corners. The lowest value, 0.970 V at ff, 125 C, is sample 34,
+and the highest, 1.029 V at ss, 125 C, is sample 12, 21 mV inside the upper limit. The timer added
+devices after the core's, which changes the fixed-seed draws, so these samples are not those of the
+core alone, whose lowest was 0.959 V. The hysteresis rose by about 4 mV with the starved inverter that
+now reads the comparator's stage output.

@@ -1,4 +1,4 @@
-* Supervisor, analog core only: the delay counter and output stage are not built yet, so rst_n is good buffered.
+* Supervisor: analog core, release timer and output stage.
 * Schematic of record. Every instance is a library primitive from crisp_rail/supervisor/parts.py.
 
 .subckt supervisor vdd vss rst_n
@@ -6,7 +6,7 @@
 * PTAT core: Q1 (A) is diode-connected, Q2 (B, eight units) carries R1
 Xqcore vb gp vb vss e2 vss sv_hbt_core
 Xr1 e2 vss vss sv_r1
-Xmptat gp vb ncs c3 vref ra vdd sv_mirror_ptat
+Xmptat gp vb ncs c3 vref ra tref vdd sv_mirror_ptat
 
 * start-up: su is high while the core is off
 Xmbias ncs su rt ct o2 vss sv_mirror_bias
@@ -20,7 +20,7 @@ Xr2 b3 vss vss sv_r2
 Xrz b3 bz vss sv_rz
 Xcloop bz vss vss sv_cap_loop
 Xmloop c3 g3 vss sv_mirror_loop
-Xmctat g3 b3 vref vdd sv_mirror_ctat
+Xmctat g3 b3 vref tref vdd sv_mirror_ctat
 
 * reference
 Xr3 vref vss vss sv_r3
@@ -41,16 +41,66 @@ Xmrep pd rt vdd sv_mirror_replica
 Xclear rt su vss vss sv_switch_long
 Xcready rt vss vss sv_cap_ready
 Xsense rt rtb vdd vss sv_inverter_starved
-Xready rtb ready vdd vss sv_inverter
+* rt creeps up at a few nA, so both readers are starved to keep the crowbar current small
+Xready rtb ready vdd vss sv_inverter_starved
+Xcready2 ready vss vss sv_cap_hold
 
 * decision, gated by ready
-Xinv1 o2 o3 vdd vss sv_inverter
-Xinv2 o3 raw vdd vss sv_inverter
-Xgate raw ready goodb vdd vss sv_nand
+* o2 and ready slew slowly, so their readers are starved or minimum gates, to keep the crowbar
+* current small
+Xinv1 o2 o3 vdd vss sv_inverter_starved
+Xinv2 o3 raw vdd vss sv_inverter_logic
+Xgate raw ready goodb vdd vss sv_nand_logic
 Xinv3 goodb good vdd vss sv_inverter
 
-* stand-in output until the counter exists
-Xinv4 good n4 vdd vss sv_inverter
-Xinv5 n4 rst_n vdd vss sv_inverter
+Xcgood good vss vss sv_cap_hold
+
+* clear: high while good is low; it rises with vdd at power-up. The second input is the fast
+* path's, tied high until that path exists. A full-size NAND drives the coupling capacitor.
+Xclr good vdd clr vdd vss sv_nand
+Xcclr clr vdd vss sv_cap_clear
+
+* timer: a half copy of vref/(4 R3) charges x, a comparator against vref trips, and x is discharged.
+* The core's copy is mirrored twice so that x and the tail do not swing the core's gates.
+Xmtn tref tn vss sv_mirror_timer_n
+Xmtp tn chg ptail vdd sv_mirror_timer_p
+Xrun clr rel run vdd vss sv_nor
+Xrunb run runb vdd vss sv_inverter_logic
+Xsch x runb chg vdd sv_switch_charge
+Xctim x vss vss sv_cap_timer
+Xcomp x vref xc ptail vdd vss sv_osc_comp
+Xtsense xc xd vdd vss sv_inverter_starved
+Xtsharp xd xe vdd vss sv_inverter_starved
+
+* one-shot: a trip sets k0, which discharges x and clocks stage 1; a delay of about 80 ns resets it.
+* Starved inverters read the slow nodes, so that no minimum gate sits at mid-rail for long.
+Xkset xe k0 k0b vdd vss sv_nor
+Xkres kr k0b k0 vdd vss sv_nor
+Xkd1 k0b kd1 vdd vss sv_inverter_starved
+Xckd kd1 vss vss sv_cap_delay
+Xkd2 kd1 kd2 vdd vss sv_inverter_starved
+Xkd3 kd2 kr vdd vss sv_inverter_starved
+Xdis k0b run dis vdd vss sv_nand_logic
+Xsdis x dis vss vss sv_switch_discharge
+
+* 8-stage ripple counter; stage k toggles when stage k-1 falls
+* clrb drives 24 gates, so it is a full-size inverter for a sharp edge
+Xclrb clr clrb vdd vss sv_inverter
+Xt1 k0 clrb q1 qb1 vdd vss sv_toggle
+Xt2 qb1 clrb q2 qb2 vdd vss sv_toggle
+Xt3 qb2 clrb q3 qb3 vdd vss sv_toggle
+Xt4 qb3 clrb q4 qb4 vdd vss sv_toggle
+Xt5 qb4 clrb q5 qb5 vdd vss sv_toggle
+Xt6 qb5 clrb q6 qb6 vdd vss sv_toggle
+Xt7 qb6 clrb q7 qb7 vdd vss sv_toggle
+Xt8 qb7 clrb q8 qb8 vdd vss sv_toggle
+
+* release latch, set by the last stage, cleared by clr; rel carries a capacitor so it powers up clear
+Xlset clr relb rel vdd vss sv_nor
+Xlres q8 rel relb vdd vss sv_nor
+Xcrel rel vss vss sv_cap_hold
+
+* output: low while clr is high or the latch is clear
+Xout clr relb rst_n vdd vss sv_output
 
 .ends supervisor

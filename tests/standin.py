@@ -14,17 +14,17 @@ sys.modules["studies"] = studies
 spec.loader.exec_module(studies)
 
 
-def variant(folder: Path, *edits: tuple[str, str]) -> Path:
+def variant(folder: Path, *edits: tuple[str, str], standin: str = "standin_supervisor", config: str = CONFIG) -> Path:
     """A configuration whose stand-in has each old text, found exactly once, replaced."""
-    text = (CASES / "standin_supervisor.spice").read_text()
+    text = (CASES / f"{standin}.spice").read_text()
     for old, new in edits:
         assert text.count(old) == 1, old
         text = text.replace(old, new)
     netlist = folder / "supervisor.spice"
     netlist.write_text(text)
-    config = folder / "supervisor.toml"
-    config.write_text((ROOT / CONFIG).read_text().replace('"tests/cases/standin_supervisor.spice"', f'"{netlist}"'))
-    return config
+    copy = folder / "supervisor.toml"
+    copy.write_text((ROOT / config).read_text().replace(f'"tests/cases/{standin}.spice"', f'"{netlist}"'))
+    return copy
 
 
 def log(bench: str, config=CONFIG, corner: str = "tt", temp: int = 27) -> str:

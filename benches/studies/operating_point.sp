@@ -7,7 +7,8 @@ Xdut vdd 0 rst_n supervisor
 Cload rst_n 0 100f
 
 .control
-tran 0.1u 210u 0 0.5u
+* A first step of 0.1 us has stalled the time step about 0.3 us into the power-up at ss, -40 C.
+tran 10n 210u 0 0.5u
 if time[length(time) - 1] < 209.9u
   echo "node: the transient stopped at $&time[length(time) - 1] s"
   quit 1

@@ -31,6 +31,11 @@ class Study:
     bound: str
     prefix: str = ""
     patch: str = ""
+    at: str = ""
+
+    @property
+    def where(self) -> str:
+        return f" {self.at}" if self.at else ""
 
     def judge(self, value: float) -> bool:
         if not math.isfinite(value):
@@ -55,6 +60,14 @@ STUDIES = {
         Study("emitter_ratio_1to1", "R6", "signoff/supervisor.toml", "threshold", (("tt", 27), ("ss", -40)), "vth_fall", "outside 0.95 1.05", patch="tests/faults/emitter_ratio_1to1.patch"),
         Study("startup_leg", "R6", "signoff/studies.toml", "startup_leg", (("tt", 27), ("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125)), "start_share", "below 1", prefix="leg:"),
         Study("startup_leg_1to1", "R6", "signoff/studies.toml", "startup_leg", (("tt", 27), ("ss", -40)), "i_core", "below 40", prefix="leg:", patch="tests/faults/emitter_ratio_1to1.patch"),
+        Study("timer_delay_tt", "S3", "signoff/timer.toml", "delay", (("tt", 27),), "t_release", "above 10", prefix="t_count", at="tramp=1u dips=0"),
+        Study("timer_delay_ff", "S4", "signoff/timer.toml", "delay", (("ff", -40),), "t_count", "above 1.93", prefix="release_", at="tramp=1u dips=0"),
+        Study("timer_current", "C5", "signoff/timer.toml", "current", (("ff", 125),), "idd", "below 3", prefix="release"),
+        Study("timer_ramp_power_up", "C2", "signoff/timer.toml", "ramp", (("ss", -40), ("ff", 125)), "held_margin", "above 0", prefix="up_", at="tramp=1u"),
+        Study("timer_ramp_slow", "S1", "signoff/timer.toml", "ramp", (("tt", 27),), "held_margin", "above 0", prefix="margin_", at="tramp=10m"),
+        Study("timer_ramp_slow_cold", "S1", "signoff/timer.toml", "ramp", (("ss", -40),), "held_margin", "above 0", prefix="margin_", at="tramp=10m"),
+        Study("timer_ramp_100u", "S2", "signoff/timer.toml", "ramp", (("tt", 27),), "held_margin", "above 0", prefix="margin_", at="tramp=100u"),
+        Study("release_fall", "S1", "signoff/studies.toml", "release_fall", (("tt", 27),), "held_margin", "above 0", prefix="release", at="tramp=10m"),
     )
 }
 
@@ -74,7 +87,14 @@ def figure(log: str, name: str) -> float:
 
 def run_log(study: Study, corner: str, temp: int, done: subprocess.CompletedProcess, folder: Path) -> str:
     """The log of one run, once signoff's exit status and summary show that it ran and was not voided."""
-    where = f"{study.bench} {corner} temp={float(temp)}"
+    settings = {"temp": float(temp)}
+    for setting in study.at.split():
+        name, value = setting.split("=", 1)
+        try:
+            settings[name] = float(value)
+        except ValueError:
+            settings[name] = value
+    where = f"{study.bench} {corner} " + " ".join(f"{name}={settings[name]}" for name in sorted(settings))
     printed = f"{done.stdout}{done.stderr}"
     missed = re.search(r"^row \S+, missed ", done.stdout, re.MULTILINE)
     if done.returncode not in (0, 1) or (done.returncode == 1 and not missed):
@@ -82,7 +102,7 @@ def run_log(study: Study, corner: str, temp: int, done: subprocess.CompletedProc
     summary = [line[len(where) + 2 :] for line in done.stdout.splitlines() if line.startswith(f"{where}: ")]
     if len(summary) != 1 or not FIGURES.fullmatch(summary[0]):
         raise RuntimeError(f"signoff sim voided {where} or did not report it:\n{printed}")
-    log = folder / "spec" / study.bench / f"{corner}_temp_{float(temp)}" / "run.log"
+    log = folder / "spec" / study.bench / ("_".join([corner] + [f"{name}_{settings[name]}" for name in sorted(settings)])) / "run.log"
     if not log.is_file():
         raise RuntimeError(f"{where} left no log in {folder}:\n{printed}")
     return log.read_text()
@@ -95,6 +115,8 @@ def run_once(study: Study, corner: str, temp: int, root: Path) -> str:
         "signoff", "sim", study.config, study.bench, "--corner", corner, "--at", f"temp={temp}",
         "--schematic", "--samples", "0", "--out", str(folder),
     ]
+    for setting in study.at.split():
+        command += ["--at", setting]
     done = subprocess.run(command, cwd=root, capture_output=True, text=True)
     return run_log(study, corner, temp, done, folder)
 
@@ -104,7 +126,7 @@ def simulate(study: Study, root: Path) -> list[tuple[str, float, list[str]]]:
     for corner, temp in study.runs:
         log = run_once(study, corner, temp, root)
         lines = [line[len(study.prefix):].strip() for line in log.splitlines() if study.prefix and line.startswith(study.prefix)]
-        results.append((f"{corner} {temp} C", figure(log, study.figure), lines))
+        results.append((f"{corner} {temp} C{study.where}", figure(log, study.figure), lines))
     return results
 
 

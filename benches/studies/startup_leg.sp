@@ -11,7 +11,8 @@ Cload rst_n 0 100f
 
 .control
 save all @n.xdut.xstart.xm2t.nsg13_lv_nmos[ids] @n.xdut.xmptat.xm3b.nsg13_lv_pmos[ids]
-tran 0.1u 271.4u 0 0.5u
+* A first step of 0.1 us has stalled the time step about 0.3 us into the power-up at ss, -40 C.
+tran 10n 271.4u 0 0.5u
 if time[length(time) - 1] < 271.3u
   echo "leg: the transient stopped at $&time[length(time) - 1] s"
   quit 1

@@ -44,13 +44,16 @@ HBT_CTAT = HbtPair("sv_hbt_ctat", (1, 1), ("AB",))
 HBT_REPLICA = HbtPair("sv_hbt_replica", (2, 2), ("ABBA",))
 
 MIRROR_PTAT = Mirror(
-    "sv_mirror_ptat", "sg13_lv_pmos", (4, 4, 2, 5, 4, 2), w=4.0, l=10.0,
-    pattern=row((4, 4, 2, 5, 4, 2)),
+    "sv_mirror_ptat", "sg13_lv_pmos", (4, 4, 2, 5, 4, 2, 1), w=4.0, l=10.0,
+    pattern=row((4, 4, 2, 5, 4, 2, 1)),
 )
-MIRROR_CTAT = Mirror("sv_mirror_ctat", "sg13_lv_pmos", (2, 8, 8), w=4.0, l=10.0, pattern=row((2, 8, 8)))
+MIRROR_CTAT = Mirror("sv_mirror_ctat", "sg13_lv_pmos", (2, 8, 8, 2), w=4.0, l=10.0, pattern=row((2, 8, 8, 2)))
 MIRROR_REPLICA = Mirror("sv_mirror_replica", "sg13_lv_pmos", (2, 2), w=1.0, l=10.0, pattern=row((2, 2)))
 MIRROR_BIAS = Mirror("sv_mirror_bias", "sg13_lv_nmos", (4, 8, 1, 4, 2), w=0.5, l=4.0, pattern=row((4, 8, 1, 4, 2)))
 MIRROR_LOOP = Mirror("sv_mirror_loop", "sg13_lv_nmos", (1, 1), w=0.5, l=10.0, pattern="DABD")
+# timer bias, away from the core's gates: an NMOS 4:2 copy, then a PMOS 2:2:1 source for x and the tail
+MIRROR_TIMER_N = Mirror("sv_mirror_timer_n", "sg13_lv_nmos", (4, 2), w=0.5, l=4.0, pattern=row((4, 2)))
+MIRROR_TIMER_P = Mirror("sv_mirror_timer_p", "sg13_lv_pmos", (2, 2, 1), w=1.0, l=4.0, pattern=row((2, 2, 1)))
 MIRROR_LOAD = Mirror("sv_mirror_load", "sg13_lv_pmos", (1, 1), w=2.0, l=4.0, pattern="DABD")
 
 PAIR = MosRow(
@@ -74,6 +77,63 @@ NAND = MosRow(
     "DNMDDPQD",
     ("a", "b", "y", "vdd", "vss"),
 )
+# timer and output logic: short NMOS and longer PMOS, which leak least at ff, 125 C
+LOGIC_N = (0.15, 0.13)
+LOGIC_P = (0.15, 0.3)
+
+
+def logic(name: str, devices: tuple[tuple[str, str, str, str], ...], ports: tuple[str, ...]) -> MosRow:
+    """A static gate of minimum devices, each given as (kind, drain, gate, source)."""
+    letters = iter("ABCEFGHIJKLMNOPQRSTUVWXYZabcefghijklmnopqrstuvwxyz")
+    units = []
+    for kind, drain, gate, source in sorted(devices, key=lambda d: d[0] == "p"):
+        size = LOGIC_P if kind == "p" else LOGIC_N
+        units.append((nmos if kind == "n" else pmos)(next(letters), *size, drain, gate, source))
+    # no dummies: nothing here is matched, and each dummy costs the simulator a device
+    n = "".join(u.letter for u in units if u.model == "sg13_lv_nmos")
+    p = "".join(u.letter for u in units if u.model == "sg13_lv_pmos")
+    return MosRow(name, tuple(units), n + p, ports)
+
+
+def nand(inputs: tuple[str, ...], y: str, tag: str) -> tuple[tuple[str, str, str, str], ...]:
+    chain = [y] + [f"n{tag}{k}" for k in range(1, len(inputs))] + ["vss"]
+    pulldown = tuple(("n", chain[k], a, chain[k + 1]) for k, a in enumerate(inputs))
+    return tuple(("p", y, a, "vdd") for a in inputs) + pulldown
+
+
+def nor2(a: str, b: str, y: str, tag: str) -> tuple[tuple[str, str, str, str], ...]:
+    return (("p", f"p{tag}", a, "vdd"), ("p", y, b, f"p{tag}"), ("n", y, a, "vss"), ("n", y, b, "vss"))
+
+
+# Toggle stage: an edge-triggered D flip-flop of six NAND gates with d = qb, so that it needs one clock
+# phase only; it toggles on the rising edge of ck and is cleared (q low) while clrb is low.
+TOGGLE = logic(
+    "sv_toggle",
+    nand(("s4", "s2"), "s1", "1") + nand(("s1", "ck", "clrb"), "s2", "2") + nand(("s2", "ck", "s4"), "s3", "3")
+    + nand(("s3", "qb", "clrb"), "s4", "4") + nand(("s2", "qb"), "q", "5") + nand(("q", "s3", "clrb"), "qb", "6"),
+    ("ck", "clrb", "q", "qb", "vdd", "vss"),
+)
+NOR = logic("sv_nor", nor2("a", "b", "y", "1"), ("a", "b", "y", "vdd", "vss"))
+NAND_LOGIC = logic("sv_nand_logic", nand(("a", "b"), "y", "1"), ("a", "b", "y", "vdd", "vss"))
+INVERTER_LOGIC = logic("sv_inverter_logic", (("p", "y", "a", "vdd"), ("n", "y", "a", "vss")), ("a", "y", "vdd", "vss"))
+# rst_n driver for 100 fF: low while clr is high or the latch is clear
+OUTPUT = MosRow(
+    "sv_output",
+    (nmos("A", 0.3, 0.13, "y", "a", "vss"), nmos("B", 0.3, 0.13, "y", "b", "vss"),
+     pmos("P", 0.6, 0.13, "p1", "a", "vdd"), pmos("Q", 0.6, 0.13, "y", "b", "p1")),
+    "DABDDPQD",
+    ("a", "b", "y", "vdd", "vss"),
+)
+# timer comparator: PMOS pair, x against vref, output high while x is above vref
+OSC_COMP = MosRow(
+    "sv_osc_comp",
+    (nmos("A", 0.5, 4.0, "da", "da", "vss"), nmos("B", 0.5, 4.0, "y", "da", "vss"),
+     pmos("P", 1.0, 2.0, "da", "x", "tail"), pmos("Q", 1.0, 2.0, "y", "r", "tail")),
+    "DABDDPQD",
+    ("x", "r", "y", "tail", "vdd", "vss"),
+)
+SWITCH_CHARGE = MosRow("sv_switch_charge", (pmos("P", 0.15, 0.3, "d", "g", "s"),), "DPD", ("d", "g", "s", "vdd"))
+SWITCH_DISCHARGE = switch("sv_switch_discharge", 0.15, 0.13, 2)
 SWITCH_LONG = switch("sv_switch_long", 0.15, 10.0, 2)
 SWITCH_START = switch("sv_switch_start", 0.15, 10.0, 4)
 SWITCH_TAP = switch("sv_switch_tap", 1.0, 0.13, 1)
@@ -87,10 +147,16 @@ DIVIDER = Divider("sv_divider", (29, 39, 4), w=0.5, l=UNIT_L, pattern=spread({"A
 
 C_LOOP = CapArray("sv_cap_loop", 9.0, 4, 4)
 C_READY = CapArray("sv_cap_ready", 9.0, 2, 2)
+C_TIMER = CapArray("sv_cap_timer", 9.0, 4, 5)
+C_CLEAR = CapArray("sv_cap_clear", 9.0, 1, 2)
+C_HOLD = CapArray("sv_cap_hold", 5.0, 1, 1)
+C_DELAY = CapArray("sv_cap_delay", 9.0, 1, 1)
 
 PARTS = (
     HBT_CORE, HBT_CTAT, HBT_REPLICA,
-    MIRROR_PTAT, MIRROR_CTAT, MIRROR_REPLICA, MIRROR_BIAS, MIRROR_LOOP, MIRROR_LOAD,
+    MIRROR_PTAT, MIRROR_CTAT, MIRROR_REPLICA, MIRROR_BIAS, MIRROR_LOOP, MIRROR_LOAD, MIRROR_TIMER_N, MIRROR_TIMER_P,
     PAIR, STAGE, PULLUP, INVERTER, STARVED, NAND, SWITCH_LONG, SWITCH_START, SWITCH_TAP,
     R1, R2, R3, RX, RZ, DIVIDER, C_LOOP, C_READY,
+    TOGGLE, NOR, NAND_LOGIC, INVERTER_LOGIC, OUTPUT, OSC_COMP, SWITCH_CHARGE, SWITCH_DISCHARGE,
+    C_TIMER, C_CLEAR, C_HOLD, C_DELAY,
 )

@@ -1,0 +1,22 @@
+# The supervisor's ramp, delay and current decks on a stand-in whose figures are known by hand
+include = "signoff/supervisor.limits.toml"
+
+[[cell]]
+name = "supervisor"
+layout = ""
+schematic = "tests/cases/standin_timer.spice"
+
+[[bench]]
+name = "ramp"
+deck = "benches/ramp.sp"
+may_fail = ["t_fall", "t_assert", "v_assert"]
+
+[[bench]]
+name = "delay"
+deck = "benches/delay.sp"
+may_fail = ["r0", "t_up", "g0", "a1", "r1", "a2", "r2"]
+
+[[bench]]
+name = "current"
+deck = "benches/current.sp"
+may_fail = ["r0"]

@@ -1,0 +1,185 @@
+from pathlib import Path
+
+import pytest
+
+from tests import standin
+from tests.standin import ROOT, studies
+
+CONFIG = "tests/cases/standin_timer.toml"
+OUTPUT = "Brst rst_n vss v = v(vdd) * (v(rel) > 0.5)"
+ASSERT = ".model assert sw vt=-1.05"
+NEVER = (".model done sw vt=0.9", ".model done sw vt=100")
+NO_GOOD = ("Bgood good vss", "Bgood flag vss")
+
+
+def variant(folder: Path, *edits: tuple[str, str]) -> Path:
+    return standin.variant(folder, *edits, standin="standin_timer", config=CONFIG)
+
+
+def added(*lines: str) -> tuple[str, str]:
+    return ".ends supervisor", "\n".join(lines) + "\n.ends supervisor"
+
+
+def run(bench: str, config=CONFIG, tramp: str = "", dips: str = "") -> str:
+    """The run log of one bench at tt and 27 C, failing where signoff did not run it or voided it."""
+    settings = []
+    if tramp:
+        settings.append(f"tramp={tramp}")
+    if dips:
+        settings.append(f"dips={dips}")
+    at = " ".join(settings)
+    study = studies.Study(f"standin_timer_{bench}", "S3", str(config), bench, (("tt", 27),), "", "below 0", at=at)
+    return studies.run_once(study, "tt", 27, ROOT)
+
+
+def figures(log: str, *names: str) -> list[float]:
+    return [studies.figure(log, name) for name in names]
+
+
+# ramp
+
+# On the fall the stand-in's rst_n drops to 0 V within one time step, and the deck reads the crossing
+# of 0.3 vdd 0.7 of that step late: about 8 mV of vdd on a 1 us ramp, where the deck steps 10 ns.
+@pytest.mark.parametrize("tramp, within", [("100u", 5), ("1u", 10)])
+def test_ramp_hand_values(tmp_path, tramp, within):
+    log = run("ramp", tramp=tramp)
+    vth, margin_up, held_margin = figures(log, "vth", "margin_up", "held_margin")
+    assert vth == pytest.approx(1.0, abs=2e-3)
+    # held through the power-up
+    assert margin_up == 1000
+    # asserted at 1.05 V
+    assert held_margin == pytest.approx(50, abs=within)
+
+
+def test_ramp_fall_starts_released_from_the_initial_condition(tmp_path):
+    # the count never sets the latch
+    log = run("ramp", variant(tmp_path, NEVER), "100u")
+    assert studies.figure(log, "held_margin") == pytest.approx(50, abs=5)
+
+
+def test_ramp_release_below_the_threshold_on_power_up(tmp_path):
+    config = variant(tmp_path, (OUTPUT, "Brst rst_n vss v = v(vdd) * (v(rel) > 0.5 || v(vdd) < 0.6)"))
+    margin_up, held_margin = figures(run("ramp", config, "100u"), "margin_up", "held_margin")
+    # Released from 0.3 V, read at the first point above it: within one 12 mV step of the 100 us ramp.
+    assert margin_up == pytest.approx(-700, abs=13)
+    assert held_margin == pytest.approx(-700, abs=13)
+
+
+def test_ramp_late_assertion_on_the_fall(tmp_path):
+    config = variant(tmp_path, (ASSERT, ".model assert sw vt=-0.95"))
+    margin_fall, held_margin = figures(run("ramp", config, "100u"), "margin_fall", "held_margin")
+    # asserted at 0.95 V
+    assert margin_fall == pytest.approx(-50, abs=5)
+    assert held_margin == margin_fall
+
+
+def test_ramp_fall_not_starting_released(tmp_path):
+    config = variant(tmp_path, (".model hold sw vt=0.5 ron=10k", ".model hold sw vt=0.5 ron=1g"))
+    margin_fall, held_margin = figures(run("ramp", config, "100u"), "margin_fall", "held_margin")
+    assert margin_fall == held_margin == -1000
+
+
+@pytest.mark.parametrize(
+    "edit",
+    [("Eready ready vss vdd vss 1", "Eready ready vss vdd vss 0"), ("v = v(vdd) * (v(sense) > 0.5)", "v = 0")],
+    ids=["ready", "good"],
+)
+def test_ramp_power_up_ending_low(tmp_path, edit):
+    margin_up, held_margin = figures(run("ramp", variant(tmp_path, edit), "100u"), "margin_up", "held_margin")
+    assert margin_up == held_margin == -1000
+
+
+def test_ramp_without_good_is_void(tmp_path):
+    with pytest.raises(RuntimeError, match=r"no such vector as v\(xdut.good\)"):
+        run("ramp", variant(tmp_path, NO_GOOD), "100u")
+
+
+# delay
+
+def test_delay_hand_values(tmp_path):
+    t_release, t_count = figures(run("delay", tramp="100u"), "t_release", "t_count")
+    # good at 87.5 us
+    assert t_release == pytest.approx(1987.5, abs=2)
+    assert t_count == pytest.approx(2.0, abs=2e-3)
+
+
+def test_delay_power_up_alone():
+    log = run("delay", tramp="100u", dips="0")
+    t_release, t_count = figures(log, "t_release", "t_count")
+    assert t_release == pytest.approx(1987.5, abs=2)
+    assert t_count == pytest.approx(2.0, abs=2e-3)
+    assert "release_dip1" not in log
+
+
+def test_delay_release_never_comes(tmp_path):
+    log = run("delay", variant(tmp_path, NEVER), "100u")
+    assert figures(log, "t_release", "t_count") == [-1000, -1000]
+
+
+def test_delay_dip_not_asserting(tmp_path):
+    # asserted below 0.8 V
+    log = run("delay", variant(tmp_path, (ASSERT, ".model assert sw vt=-0.8")), "100u")
+    assert studies.figure(log, "t_release") == -1000
+
+
+def test_delay_count_kept_through_a_dip(tmp_path):
+    # The count is cleared only below 0.8 V, so after the dip to 0.9 V the stand-in releases as soon
+    # as vdd passes 1.05 V, 0.5 us before vdd is back at 1.2 V.
+    edits = ("Sclear count vss one sense", "Sclear count vss vss vdd"), (".model clear sw vt=0.5", ".model clear sw vt=-0.8")
+    log = run("delay", variant(tmp_path, *edits), "100u")
+    assert figures(log, "release_dip1", "t_release") == [pytest.approx(8.1215e-3, abs=0.5e-6), -1000]
+
+
+# A pulse on the set switch releases early, 5 us after vdd is back from the first dip (8.122 ms) or
+# 3 us after it is back from the second (16.624 ms).
+@pytest.mark.parametrize("start, early", [("8.127m", 5), ("16.627m", 3)], ids=["first_dip", "second_dip"])
+def test_delay_early_release_after_a_dip(tmp_path, start, early):
+    config = variant(tmp_path, added("Searly relb vss early vss done", f"Vearly early vss pulse(0 2 {start} 1n 1n 2u)"))
+    t_release, t_count = figures(run("delay", config, "100u"), "t_release", "t_count")
+    assert t_release == pytest.approx(early, abs=0.1)
+    assert t_count == pytest.approx(2.0, abs=2e-3)
+
+
+def test_delay_without_good_is_void(tmp_path):
+    with pytest.raises(RuntimeError, match=r"no such vector as 'v\(xdut.good\)'"):
+        run("delay", variant(tmp_path, NO_GOOD), "100u")
+
+
+# current
+
+def test_current_hand_value(tmp_path):
+    # bias and count, 1 uA each
+    assert studies.figure(run("current"), "idd") == pytest.approx(2.0, abs=0.01)
+
+
+# The stand-in releases at 2.0009 ms, so the window closes at 2.0509 ms. Each pulse lasts 2 us, and the
+# count's 1 uA stops at release.
+@pytest.mark.parametrize(
+    "start, pulse, idd",
+    [("1m", "3u", 5), ("2.02m", "3u", 4), ("2.06m", "10u", 2)],
+    ids=["during_count", "after_release", "past_window"],
+)
+def test_current_pulse(tmp_path, start, pulse, idd):
+    config = variant(tmp_path, added(f"Ipulse vdd vss pulse(0 {pulse} {start} 1n 1n 2u)"))
+    assert studies.figure(run("current", config), "idd") == pytest.approx(idd, abs=0.01)
+
+
+def test_current_pulse_before_11_us_is_not_counted(tmp_path):
+    config = variant(tmp_path, added("Ipulse vdd vss pulse(0 10u 10.2u 1n 1n 0.5u)"))
+    assert studies.figure(run("current", config), "idd") == pytest.approx(2, abs=0.01)
+
+
+def test_current_pulse_after_11_us_is_counted(tmp_path):
+    # 2 uA and 5.01 pC in 1 us
+    config = variant(tmp_path, added("Ipulse vdd vss pulse(0 10u 11.2u 1n 1n 0.5u)"))
+    assert studies.figure(run("current", config), "idd") == pytest.approx(7.01, abs=0.01)
+
+
+def test_current_release_never_comes(tmp_path):
+    assert studies.figure(run("current", variant(tmp_path, NEVER)), "idd") == 1000
+
+
+def test_current_without_output_port_is_void(tmp_path):
+    config = variant(tmp_path, (".subckt supervisor vdd vss rst_n", ".subckt supervisor vdd vss"))
+    with pytest.raises(RuntimeError, match="Too many parameters"):
+        run("current", config)

@@ -19,10 +19,10 @@ HBT and MOS device of a cell lies inside a closed, contacted tap ring of the rig
 `crisp_rail.checks.gradient` (the emitters of each device of an HBT pair see the same mean of a
 linear gradient).
 
-The supervisor's analog core (reference, CTAT bias, bias lockout, divider and comparator) exists on
-the schematic, `netlists/supervisor.spice`, built only from primitives listed in
-`crisp_rail/supervisor/parts.py` and described in `doc/analog_core.rst`. The delay counter, the
-output stage and the layout are not built yet. The specification is
+The supervisor exists on the schematic, `netlists/supervisor.spice`, built only from primitives
+listed in `crisp_rail/supervisor/parts.py`: the analog core (reference, CTAT bias, bias lockout,
+divider and comparator, in `doc/analog_core.rst`) and the release timer and output stage (in
+`doc/timer.rst`). The fast assertion path and the layout are not built yet. The specification is
 `signoff/supervisor.limits.toml`, and every open item stands in `signoff/pending`.
 
 ## Use
@@ -33,7 +33,9 @@ output stage and the layout are not built yet. The specification is
 `make views` builds the views alone, `make check-layout` runs the two layout checks, and
 `make commit-views` copies the library's LEF and SPICE views into `views/`, where signoff compares
 them with a fresh build. `make studies` reruns the design-review studies of the supervisor and
-rewrites their records in `doc/studies`.
+rewrites their records in `doc/studies`. `make timer` runs the timer's `ramp`, `delay` and `current`
+benches at a few corners with `signoff sim` on `signoff/timer.toml`; each count of the release delay
+costs about a quarter of an hour on one core, so these run outside `make` and CI.
 
 ## Tools
 
