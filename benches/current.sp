@@ -7,12 +7,22 @@ Current: supply current at {vdd}, worst 1 us average from 10 us after vdd reache
 .param tw=8m
 .csparam tw_s={tw}
 
-Vsup vdd 0 pwl(0 0 1u {vdd})
+* the power-up is cut into 50 ns pieces, as in the threshold bench
+Vsup vdd 0 pwl(0 0
++ 50n {0.05 * vdd} 100n {0.10 * vdd} 150n {0.15 * vdd} 200n {0.20 * vdd} 250n {0.25 * vdd}
++ 300n {0.30 * vdd} 350n {0.35 * vdd} 400n {0.40 * vdd} 450n {0.45 * vdd} 500n {0.50 * vdd}
++ 550n {0.55 * vdd} 600n {0.60 * vdd} 650n {0.65 * vdd} 700n {0.70 * vdd} 750n {0.75 * vdd}
++ 800n {0.80 * vdd} 850n {0.85 * vdd} 900n {0.90 * vdd} 950n {0.95 * vdd}
++ 1u {vdd})
 Vblock vdd vblock 0
 Crail vdd 0 50p
 Xdut vblock 0 rst_n supervisor
 Cload rst_n 0 100f
 
+* The counting decks bound the truncation error on charges down to 3 fC. The default 10 fC is about
+* the whole swing of a logic node here, so the solver took long steps across slow edges and then
+* stalled its time step where the next edge began.
+.option chgtol=3e-15
 .control
 tran 50n $&tw_s 0 1u
 if time[length(time) - 1] < 0.9999 * tw_s

@@ -20,12 +20,23 @@ Delay: reset held after vdd reaches {vdd} on power-up in {tramp} and after two d
 .csparam t2_s={t2}
 .csparam tend_s={tend}
 
-Vsup vdd 0 pwl(0 0 {tramp} {vdd} {t1} {vdd} {t1 + 1u} 0.9 {t1 + 21u} 0.9 {t1 + 22u} {vdd}
+* the power-up is cut into 20 pieces, whose corners keep the step short there (a single piece has
+* stalled the time step near 0.3 V at ss, -40 C)
+Vsup vdd 0 pwl(0 0
++ {0.05 * tramp} {0.05 * vdd} {0.10 * tramp} {0.10 * vdd} {0.15 * tramp} {0.15 * vdd} {0.20 * tramp} {0.20 * vdd} {0.25 * tramp} {0.25 * vdd}
++ {0.30 * tramp} {0.30 * vdd} {0.35 * tramp} {0.35 * vdd} {0.40 * tramp} {0.40 * vdd} {0.45 * tramp} {0.45 * vdd} {0.50 * tramp} {0.50 * vdd}
++ {0.55 * tramp} {0.55 * vdd} {0.60 * tramp} {0.60 * vdd} {0.65 * tramp} {0.65 * vdd} {0.70 * tramp} {0.70 * vdd} {0.75 * tramp} {0.75 * vdd}
++ {0.80 * tramp} {0.80 * vdd} {0.85 * tramp} {0.85 * vdd} {0.90 * tramp} {0.90 * vdd} {0.95 * tramp} {0.95 * vdd}
++ {tramp} {vdd} {t1} {vdd} {t1 + 1u} 0.9 {t1 + 21u} 0.9 {t1 + 22u} {vdd}
 + {t2} {vdd} {t2 + 1u} 0.7 {t2 + 501u} 0.7 {t2 + 502u} {vdd} {tend} {vdd})
 Crail vdd 0 50p
 Xdut vdd 0 rst_n supervisor
 Cload rst_n 0 100f
 
+* The counting decks bound the truncation error on charges down to 3 fC. The default 10 fC is about
+* the whole swing of a logic node here, so the solver took long steps across slow edges and then
+* stalled its time step where the next edge began.
+.option chgtol=3e-15
 .control
 * The ramp's corners are breakpoints, so the step need not follow tramp. A step above about 2 us
 * has stalled the time step where good rises on a 10 ms ramp.

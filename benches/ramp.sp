@@ -33,6 +33,10 @@ Xdut vdd 0 rst_n supervisor
 Cload rst_n 0 100f
 .ic v(xdut.rel)={rel0 * v0} v(xdut.relb)={(1 - rel0) * v0} v(xdut.vref)={rel0 * 0.6}
 
+* The counting decks bound the truncation error on charges down to 3 fC. The default 10 fC is about
+* the whole swing of a logic node here, so the solver took long steps across slow edges and then
+* stalled its time step where the next edge began.
+.option chgtol=3e-15
 .control
 * every run leaves its own plot, so the numbers that cross runs are kept as strings
 let top = vdd_s

@@ -50,11 +50,14 @@ of nanoamps, and a full-size inverter on it drew up to 50 uA while ``good`` swit
 **Bias lockout.** A replica of Q1's branch (``sv_rx``, 2 MOhm, over the diode of
 ``sv_hbt_replica``) carries a half-size PTAT copy with 0.1 V more drop than Q1, so it starves before
 the core does as ``vdd`` falls. A matched BJT copies the replica's current into the PMOS mirror
-``sv_mirror_replica``, which charges ``rt`` (0.49 pF) against a quarter-size core copy. ``ready`` is
-``rt`` read by two current-starved inverters, because ``rt`` creeps up at a few nanoamps and a
-full-size reader drew up to 150 uA as ``ready`` rose. At power-up ``rt`` starts at zero, so no current or too
-little current means not ready, and the capacitor delays ``ready`` by several microseconds while the
-reference settles. ``good = raw AND ready``.
+``sv_mirror_replica``, which charges ``rt`` (0.12 pF) against a quarter-size core copy. ``rt`` creeps
+up at a few nanoamps, so its two readers each pull down through one unit of the limited gates' bias
+(``sv_reader_lock``, then ``sv_inverter_limn``): however long ``rt`` and ``rtb`` sit at mid-rail, a
+reader draws no more than that unit. A full-size reader drew up to 150 uA as ``ready`` rose, and
+starved inverters (0.15/4 um) about 0.4 pC at each power-up. At power-up ``rt`` starts at zero, so no
+current or too little current means not ready, and the capacitor delays ``ready`` a few microseconds
+while the reference settles. Without the bias, ``rtb`` follows ``vdd`` up and ``ready`` stays at the
+zero of its capacitor. ``good = raw AND ready``.
 
 Emitter-ratio fault
 -------------------
@@ -134,7 +137,7 @@ Part                       Devices                                     Role
 ``sv_rx``, ``sv_rz``       48 and 36 x rppd 0.5/80 um                  replica drop, loop zero
 ``sv_divider``             72 x rppd 0.5/80 um, 29 : 39 : 4            divider and tap
 ``sv_cap_loop``            4x4 cap_cmim units of 9 um                  loop zero, 2 pF
-``sv_cap_ready``           2x2 cap_cmim units of 9 um                  lockout delay, 0.49 pF
+``sv_cap_ready``           1 cap_cmim unit of 9 um                     lockout delay, 0.12 pF
 =========================  ==========================================  ==========================
 
 Headroom at 0.9 V, ss, -40 C

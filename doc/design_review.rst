@@ -85,8 +85,8 @@ Where a cover does not exist yet, the last column names the build step, as numbe
      - major
      - The oscillator's comparator is current-starved.
        The ``current`` bench reports the worst 1 us average from 10 us after vdd reaches 1.2 V, through the count and after release, and the locked row says so.
-     - The ``current`` bench at ff, 125 C (``make timer-timer_current``), which runs outside CI, reads 3.87 uA, above the 3 uA row.
-       Over each oscillator trip a 1 us window reads about 3.2 uA, against up to 3.54 uA before the trip was latched and its readers starved.
+     - The ``current`` bench (``make timer-timer_current``), which runs outside CI: 2.94 uA at ff, 125 C, 2.34 uA at ff, -40 C and 2.42 uA at tt, 27 C, met; the ss, -40 C run stalled the time step at 265 us.
+       Every reader of a slow node now has one side limited by a bias unit, so its crowbar current is bounded whatever the slope. Before that the bench read 3.87 uA at ff, 125 C and a trip's window about 3.2 uA.
    * - R8. CI time budget counted on 8 cores only
      - About 570 planned runs plus fault re-runs and layout rebuilds leave about 7.8 s per run on 2 cores within 60 minutes.
        A 27-device stand-in on the 10.9 ms ramp took 4.7 s on one core at a 1 us maximum step and 50 s at 0.1 us.
@@ -150,14 +150,14 @@ Where a cover does not exist yet, the last column names the build step, as numbe
    * - C2. ``ready`` is not low at the bottom of a 1 us power-up
      - On the analog core ``ready`` sat at 56% to 68% of vdd with vdd at 0.3 V on a 1 us power-up, and ``good`` reached vdd at ff, 125 C.
      - blocker
-     - ``clr`` is coupled to vdd by 0.25 pF and drives the output NMOS, ``good``, ``ready`` and ``rel`` carry 38 fF to vss, and the latch and counter clear from ``clr``.
+     - ``clr`` is coupled to vdd by 0.12 pF and drives the output NMOS, ``good`` and ``ready`` carry 38 fF to vss, and the latch and counter clear from ``clr``.
      - ``make timer-timer_ramp_power_up`` (``doc/studies/timer_ramp_power_up.txt``): ``rst_n`` stays below 30% of vdd at every instant from 0.3 V up at ss, -40 C and ff, 125 C.
-       The bench still reads -1000 there, because ``ready`` is low 10 us after vdd reaches 1.2 V.
+       The bench still reads -1000 there, because the reference settles 15 us to 25 us after the power-up and ``good`` and ``ready`` are low 10 us after vdd reaches 1.2 V.
    * - C3. Waiting for release in every ramp run breaks the CI budget
      - A count in every ramp run would have cost about 56,000 core-seconds for ``reset_held_mc`` alone.
      - blocker
      - Counts run only in ``delay`` and ``current``, the ramp's fall starts from a released operating point, and each deck's maximum step follows ``{tramp}``.
-     - The costs are in the timer note. A count of 128 periods costs several core-minutes on the schematic, so the timer's benches run outside CI and their rows stay pending.
+     - The costs are in the timer note. A count of 129 periods costs about 2,000 to 2,500 core-seconds on the schematic, so the timer's benches run outside CI and their rows stay pending.
    * - C4. A band of falls is caught by neither path
      - With a drop of 80 mV and a 10 us average the fast path misses falls slower than about 8 mV/us, and the comparator lags about 20 mV on a 150 us fall.
      - major
@@ -167,5 +167,5 @@ Where a cover does not exist yet, the last column names the build step, as numbe
      - The analog core already draws 2.07 uA at ff, 125 C, and library-sized gates in eight flip-flops could add 0.6 uA to 0.9 uA.
      - major
      - Minimum-width logic, short NMOS and longer PMOS, within 0.5 uA at ff, 125 C.
-     - ``make study-leakage`` (``doc/studies/leakage.txt``): 0.169 uA simulated and 0.157 uA by a hand sum per gate.
-       The ``current`` bench through the count at ff, 125 C (``make timer-timer_current``) reads 3.87 uA, above the 3 uA row, in the window where ``good`` rises and the counter's clear lets go. The leakage is not what spends the budget there.
+     - ``make study-leakage`` (``doc/studies/leakage.txt``): 0.124 uA simulated and 0.124 uA by a hand sum per gate.
+       The ``current`` bench through the count (``make timer-timer_current``): 2.94 uA at ff, 125 C, 2.34 uA at ff, -40 C and 2.42 uA at tt, 27 C, met; the ss, -40 C run stalled the time step at 265 us.

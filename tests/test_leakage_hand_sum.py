@@ -15,28 +15,29 @@ NETLIST = (ROOT / "netlists" / "supervisor.spice").read_text()
 REFERENCE = {
     "i_nmos": 1.0, "i_nmos_stack2": 0.1, "i_nmos_stack3": 0.01, "i_pmos": 10.0, "i_pmos_stack2": 100.0,
     "i_output_nmos": 1000.0, "i_output_pmos": 1e4, "i_output_pmos_stack2": 1e5,
-    "i_full_nmos": 20.0, "i_full_pmos": 200.0, "i_starved_nmos": 3.0, "i_starved_pmos": 30.0,
+    "i_full_nmos": 20.0, "i_full_pmos": 200.0, "i_long_pmos": 300.0, "i_starved_nmos": 3.0, "i_starved_pmos": 30.0,
 }
 # off devices of the released state, by reference
 RELEASED = {
-    "i_nmos": 24, "i_nmos_stack2": 8, "i_nmos_stack3": 0, "i_pmos": 55, "i_pmos_stack2": 1,
+    "i_nmos": 28, "i_nmos_stack2": 8, "i_nmos_stack3": 0, "i_pmos": 58, "i_pmos_stack2": 1,
     "i_output_nmos": 2, "i_output_pmos": 0, "i_output_pmos_stack2": 0,
-    "i_full_nmos": 1, "i_full_pmos": 2, "i_starved_nmos": 2, "i_starved_pmos": 3,
+    "i_full_nmos": 1, "i_full_pmos": 0, "i_long_pmos": 0, "i_starved_nmos": 0, "i_starved_pmos": 0,
 }
 HAND_NA = sum(RELEASED[name] * value for name, value in REFERENCE.items())
 
 # the analog core's readers, which sit on vdd and not in the timer
 CORE_GATES = {"xsense", "xready", "xinv1", "xinv2", "xgate", "xinv3"}
-DECK_NETS = {"vdd": "vl", "vss": "0", "rst_n": "rst"}
+DECK_NETS = {"vdd": "vl", "vss": "0", "rst_n": "rst", "nbl": "nb", "pbl": "pb"}
 
 
 def released() -> dict[str, float]:
     volts = {"vl": 1.2, "good": 1.2, "xc": 0, "xd": 1.2, "xe": 0, "k0": 0, "k0b": 1.2, "kd1": 0, "kd2": 1.2,
-             "kr": 0, "clr": 0, "clrb": 1.2, "run": 0, "runb": 1.2, "dis": 1.2, "rel": 1.2, "relb": 0, "rst": 1.2}
+             "kr": 0, "clr": 0, "clrb": 1.2, "run": 0, "runb": 1.2, "fin": 1.2, "rel": 1.2, "relb": 0, "rst": 1.2}
     for stage in range(1, 9):
-        internal = (1.2, 1.2, 1.2, 0) if stage == 1 else (1.2, 0, 1.2, 1.2) if stage == 8 else (0, 1.2, 0, 1.2)
+        internal = {1: (0, 1.2, 1.2, 1.2), 2: (1.2, 1.2, 1.2, 0), 8: (1.2, 0, 1.2, 1.2)}.get(stage, (0, 1.2, 0, 1.2))
         volts |= {f"xt{stage}.s{k}": level for k, level in enumerate(internal, 1)}
-        volts |= {f"q{stage}": 1.2 if stage == 8 else 0, f"qb{stage}": 0 if stage == 8 else 1.2}
+        high = stage in (1, 8)
+        volts |= {f"q{stage}": 1.2 if high else 0, f"qb{stage}": 0 if high else 1.2}
     return volts
 
 
@@ -75,7 +76,7 @@ def test_released_state_takes_each_reference_as_often_as_the_gates_need():
 
 def test_released_state_sums_each_gate():
     text = leakage.record(DECK, log(), leakage.CONFIG)
-    assert "State: count 128, rel=1, clr=0, xc=0, k0=0, kr=0, rst=1." in text
+    assert "State: count 129, rel=1, clr=0, xc=0, k0=0, kr=0, rst=1." in text
     assert f"hand total = {HAND_NA / 1000:.4g} uA" in text
     assert "hand / simulated = 1.000 (agrees)" in text
 
@@ -143,22 +144,10 @@ def test_nand_takes_its_off_network(inputs, expected):
     assert leakage.leakage(gate, level, REFERENCE)[0] == pytest.approx(expected)
 
 
-@pytest.mark.parametrize(("inputs", "expected"), [((1, 1), 400.0), ((0, 1), 20.0), ((1, 0), 20.0)])
-def test_full_nand_takes_its_off_network(inputs, expected):
-    gate = leakage.Gate("g", leakage.FULL_NAND, ("a", "b"), "y")
-    level = {"a": bool(inputs[0]), "b": bool(inputs[1]), "y": not all(inputs)}
-    assert leakage.leakage(gate, level, REFERENCE)[0] == pytest.approx(expected)
-
-
-def test_full_nand_with_both_inputs_low_has_no_reference():
-    gate = leakage.Gate("g", leakage.FULL_NAND, ("a", "b"), "y")
-    with pytest.raises(RuntimeError, match="2 devices off in series"):
-        leakage.leakage(gate, {"a": False, "b": False, "y": True}, REFERENCE)
-
-
 @pytest.mark.parametrize(
     ("kind", "high", "low"),
-    [(leakage.INVERTER, 10.0, 1.0), (leakage.FULL_INVERTER, 200.0, 20.0), (leakage.STARVED_INVERTER, 30.0, 3.0)],
+    [(leakage.INVERTER, 10.0, 1.0), (leakage.FULL_INVERTER, 200.0, 20.0), (leakage.STARVED_INVERTER, 30.0, 3.0),
+     (leakage.TIMER_READER, 300.0, 1.0)],
 )
 def test_inverter_takes_its_own_size(kind, high, low):
     gate = leakage.Gate("g", kind, ("a",), "y")
@@ -187,14 +176,14 @@ def test_one_shot_that_reads_the_wrong_way_fails():
 
 
 def test_logic_cell_without_gates_fails():
-    deck = DECK.replace("Xkd2 kd1 kd2 vl 0 sv_inverter_starved", "Xkd2 kd1 kd2 vl 0 sv_inverter_weak")
+    deck = DECK.replace("Xkd2 kd1 kd2 pb vl 0 sv_inverter_limp", "Xkd2 kd1 kd2 pb vl 0 sv_inverter_weak")
     with pytest.raises(RuntimeError, match="no gates for sv_inverter_weak"):
         leakage.gates(deck)
 
 
 def test_instance_with_the_wrong_net_count_fails():
-    deck = DECK.replace("Xclr good vl clr vl 0 sv_nand", "Xclr good clr vl 0 sv_nand")
-    with pytest.raises(RuntimeError, match="Xclr has 4 nets where sv_nand has 5 ports"):
+    deck = DECK.replace("Xclr good vl clr vl 0 sv_nand_logic", "Xclr good clr vl 0 sv_nand_logic")
+    with pytest.raises(RuntimeError, match="Xclr has 4 nets where sv_nand_logic has 5 ports"):
         leakage.gates(deck)
 
 
@@ -237,3 +226,10 @@ def test_garbled_or_undecided_state_fails():
 def test_logic_current_of_zero_fails():
     with pytest.raises(RuntimeError, match="i_logic = 0"):
         leakage.record(DECK, log(i_logic=0.0), leakage.CONFIG)
+
+
+def test_more_devices_off_in_series_than_references_fails():
+    kind = leakage.Kind("two-input, one reference", ("i_nmos",), "i_pmos", False)
+    gate = leakage.Gate("g", kind, ("a", "b"), "y")
+    with pytest.raises(RuntimeError, match="2 devices off in series"):
+        leakage.leakage(gate, {"a": False, "b": False, "y": True}, REFERENCE)

@@ -215,3 +215,9 @@ def test_startup_leg_reads_good_rising_on_the_fall(tmp_path):
     _, detail = run_standin(*LEG, config=config)
     rises = float(detail[1].split()[2].split("=")[1])
     assert rises == pytest.approx(1.0, abs=2e-3)
+
+
+def test_detail_drops_a_label_and_keeps_a_figure_name():
+    assert studies.detail("node: vref 0.6", "node:") == "vref 0.6"
+    assert studies.detail("release = 0.0031", "release") == "release = 0.0031"
+    assert studies.detail("up_end_rst = 1e-9 ", "up_") == "up_end_rst = 1e-9"

@@ -11,9 +11,11 @@ Crail vdd 0 50p
 Xdut vdd 0 rst_n supervisor
 Cload rst_n 0 100f
 
+* as in the counting decks: the timer runs here, and with the default the time step stalled
+.option chgtol=3e-15
 .control
 save all @n.xdut.xmptat.xm2a.nsg13_lv_pmos[ids] @n.xdut.xmptat.xm3b.nsg13_lv_pmos[ids] @n.xdut.xmptat.xm6c.nsg13_lv_pmos[ids] @n.xdut.xmptat.xm4e.nsg13_lv_pmos[ids] @n.xdut.xmptat.xm5f.nsg13_lv_pmos[ids] @n.xdut.xmptat.xm7g.nsg13_lv_pmos[ids] @n.xdut.xmctat.xm6a.nsg13_lv_pmos[ids] @n.xdut.xmctat.xm2b.nsg13_lv_pmos[ids] @n.xdut.xmctat.xm3c.nsg13_lv_pmos[ids] @n.xdut.xmbias.xm4e.nsg13_lv_nmos[ids]
-tran 1u 520u 0 2u
+tran 1u 520u 0 0.5u
 if time[length(time) - 1] < 519u
   echo "headroom: the transient stopped at $&time[length(time) - 1] s"
   quit 1

@@ -5,8 +5,6 @@ from __future__ import annotations
 import importlib.util
 import math
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +12,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 DECK = "benches/studies/leakage.sp"
 CONFIG = "signoff/studies.toml"
-RUN = "build/leakage/run"
 RECORD = "doc/studies/leakage.txt"
 CORNER = "ff"
 TEMP = 125
@@ -50,11 +47,10 @@ class Kind:
 
 NAND = Kind("nand", ("i_nmos", "i_nmos_stack2", "i_nmos_stack3"), "i_pmos", False)
 INVERTER = Kind("inverter", ("i_nmos",), "i_pmos", False)
-# Xclr's second input is tied high, so its NMOS pair never has both devices off and needs no
-# stack reference.
-FULL_NAND = Kind("full nand", ("i_full_nmos",), "i_full_pmos", False)
 FULL_INVERTER = Kind("full inverter", ("i_full_nmos",), "i_full_pmos", False)
 STARVED_INVERTER = Kind("starved inverter", ("i_starved_nmos",), "i_starved_pmos", False)
+# the limited gates' bias units are on, so each leaks as the gate without them
+TIMER_READER = Kind("timer reader", ("i_nmos",), "i_long_pmos", False)
 NOR = Kind("nor", ("i_pmos", "i_pmos_stack2"), "i_nmos", True)
 OUTPUT = Kind("output", ("i_output_pmos", "i_output_pmos_stack2"), "i_output_nmos", True)
 
@@ -67,13 +63,14 @@ REFERENCES = (
     ("i_output_nmos", "NMOS 0.3/0.13 of sv_output"),
     ("i_output_pmos", "PMOS 0.6/0.13 of sv_output"),
     ("i_output_pmos_stack2", "PMOS 0.6/0.13 of sv_output, two high"),
-    ("i_full_nmos", "NMOS 0.5/0.13 of sv_nand and sv_inverter"),
-    ("i_full_pmos", "PMOS 1.0/0.13 of sv_nand and sv_inverter"),
+    ("i_full_nmos", "NMOS 0.5/0.13 of sv_inverter"),
+    ("i_full_pmos", "PMOS 1.0/0.13 of sv_inverter"),
+    ("i_long_pmos", "PMOS 0.15/10 of sv_reader_timer"),
     ("i_starved_nmos", "NMOS 0.15/4 of sv_inverter_starved"),
     ("i_starved_pmos", "PMOS 0.15/4 of sv_inverter_starved"),
 )
 SWITCHES = (
-    ("i_switch_discharge", "share_switch_discharge", "sv_switch_discharge, gate low, x at 0.6 V"),
+    ("i_switch_discharge", "share_switch_discharge", "two sv_switch_discharge in parallel, gates low, x at 0.6 V"),
     ("i_switch_charge", "share_switch_charge", "sv_switch_charge, gate at vdd, x at 0.3 V"),
 )
 
@@ -83,9 +80,12 @@ CELLS = {
     "sv_inverter_logic": (("a", "y", "vdd", "vss"), (("y", INVERTER, ("a",)),)),
     "sv_nor": (("a", "b", "y", "vdd", "vss"), (("y", NOR, ("a", "b")),)),
     "sv_output": (("a", "b", "y", "vdd", "vss"), (("y", OUTPUT, ("a", "b")),)),
-    "sv_nand": (("a", "b", "y", "vdd", "vss"), (("y", FULL_NAND, ("a", "b")),)),
     "sv_inverter": (("a", "y", "vdd", "vss"), (("y", FULL_INVERTER, ("a",)),)),
     "sv_inverter_starved": (("a", "y", "vdd", "vss"), (("y", STARVED_INVERTER, ("a",)),)),
+    "sv_reader_timer": (("a", "y", "bias", "vdd", "vss"), (("y", TIMER_READER, ("a",)),)),
+    "sv_inverter_limn": (("a", "y", "bias", "vdd", "vss"), (("y", INVERTER, ("a",)),)),
+    "sv_inverter_limp": (("a", "y", "bias", "vdd", "vss"), (("y", INVERTER, ("a",)),)),
+    "sv_nor_limp": (("a", "b", "y", "bias", "vdd", "vss"), (("y", NOR, ("a", "b")),)),
     "sv_toggle": (
         ("ck", "clrb", "q", "qb", "vdd", "vss"),
         (
@@ -272,15 +272,8 @@ def record(deck: str, log: str, config: str) -> str:
 
 
 def simulate(config: str) -> str:
-    folder = ROOT / RUN
-    shutil.rmtree(folder, ignore_errors=True)
-    command = [
-        "signoff", "sim", config, "leakage", "--corner", CORNER, "--at", f"temp={TEMP}",
-        "--schematic", "--samples", "0", "--out", RUN,
-    ]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     study = studies.Study("leakage", "R2", config, "leakage", ((CORNER, TEMP),), "i_logic", f"below {BUDGET_UA}")
-    return studies.run_log(study, CORNER, TEMP, done, folder)
+    return studies.run_once(study, CORNER, TEMP, ROOT)
 
 
 if __name__ == "__main__":

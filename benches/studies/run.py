@@ -14,6 +14,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -62,7 +63,7 @@ STUDIES = {
         Study("startup_leg_1to1", "R6", "signoff/studies.toml", "startup_leg", (("tt", 27), ("ss", -40)), "i_core", "below 40", prefix="leg:", patch="tests/faults/emitter_ratio_1to1.patch"),
         Study("timer_delay_tt", "S3", "signoff/timer.toml", "delay", (("tt", 27),), "t_release", "above 10", prefix="t_count", at="tramp=1u dips=0"),
         Study("timer_delay_ff", "S4", "signoff/timer.toml", "delay", (("ff", -40),), "t_count", "above 1.93", prefix="release_", at="tramp=1u dips=0"),
-        Study("timer_current", "C5", "signoff/timer.toml", "current", (("ff", 125),), "idd", "below 3", prefix="release"),
+        Study("timer_current", "C5", "signoff/timer.toml", "current", (("ff", 125), ("ff", -40), ("tt", 27), ("ss", -40)), "idd", "below 3", prefix="release"),
         Study("timer_ramp_power_up", "C2", "signoff/timer.toml", "ramp", (("ss", -40), ("ff", 125)), "held_margin", "above 0", prefix="up_", at="tramp=1u"),
         Study("timer_ramp_slow", "S1", "signoff/timer.toml", "ramp", (("tt", 27),), "held_margin", "above 0", prefix="margin_", at="tramp=10m"),
         Study("timer_ramp_slow_cold", "S1", "signoff/timer.toml", "ramp", (("ss", -40),), "held_margin", "above 0", prefix="margin_", at="tramp=10m"),
@@ -121,11 +122,18 @@ def run_once(study: Study, corner: str, temp: int, root: Path) -> str:
     return run_log(study, corner, temp, done, folder)
 
 
+def detail(line: str, prefix: str) -> str:
+    """A log line for the record: a label prefix ("node:") is dropped, a figure's name is kept."""
+    return line[len(prefix):].strip() if prefix.endswith(":") else line.strip()
+
+
 def simulate(study: Study, root: Path) -> list[tuple[str, float, list[str]]]:
+    """Every run of the study, each in its own ngspice process at once, in the order of study.runs."""
+    with ThreadPoolExecutor(max_workers=len(study.runs)) as pool:
+        logs = list(pool.map(lambda run: run_once(study, *run, root), study.runs))
     results = []
-    for corner, temp in study.runs:
-        log = run_once(study, corner, temp, root)
-        lines = [line[len(study.prefix):].strip() for line in log.splitlines() if study.prefix and line.startswith(study.prefix)]
+    for (corner, temp), log in zip(study.runs, logs):
+        lines = [detail(line, study.prefix) for line in log.splitlines() if study.prefix and line.startswith(study.prefix)]
         results.append((f"{corner} {temp} C{study.where}", figure(log, study.figure), lines))
     return results
 

@@ -51,9 +51,13 @@ MIRROR_CTAT = Mirror("sv_mirror_ctat", "sg13_lv_pmos", (2, 8, 8, 2), w=4.0, l=10
 MIRROR_REPLICA = Mirror("sv_mirror_replica", "sg13_lv_pmos", (2, 2), w=1.0, l=10.0, pattern=row((2, 2)))
 MIRROR_BIAS = Mirror("sv_mirror_bias", "sg13_lv_nmos", (4, 8, 1, 4, 2), w=0.5, l=4.0, pattern=row((4, 8, 1, 4, 2)))
 MIRROR_LOOP = Mirror("sv_mirror_loop", "sg13_lv_nmos", (1, 1), w=0.5, l=10.0, pattern="DABD")
-# timer bias, away from the core's gates: an NMOS 4:2 copy, then a PMOS 2:2:1 source for x and the tail
-MIRROR_TIMER_N = Mirror("sv_mirror_timer_n", "sg13_lv_nmos", (4, 2), w=0.5, l=4.0, pattern=row((4, 2)))
-MIRROR_TIMER_P = Mirror("sv_mirror_timer_p", "sg13_lv_pmos", (2, 2, 1), w=1.0, l=4.0, pattern=row((2, 2, 1)))
+# timer bias, away from the core's gates: an NMOS 4:1:1 copy, then a PMOS 1:2:1:1 source for x, the
+# comparator's tail and the limited gates' NMOS bias
+MIRROR_TIMER_N = Mirror("sv_mirror_timer_n", "sg13_lv_nmos", (4, 1, 1), w=0.5, l=4.0, pattern=row((4, 1, 1)))
+MIRROR_TIMER_P = Mirror("sv_mirror_timer_p", "sg13_lv_pmos", (1, 2, 1, 1), w=1.0, l=4.0, pattern=row((1, 2, 1, 1)))
+# the limited gates' own bias, so that their switching kicks neither the core's gates nor the timer's
+DIODE_P = MosRow("sv_diode_p", (pmos("P", 1.0, 4.0, "a", "a", "vdd"),), "P", ("a", "vdd"))
+DIODE_N = MosRow("sv_diode_n", (nmos("N", 0.5, 4.0, "a", "a", "vss"),), "N", ("a", "vss"))
 MIRROR_LOAD = Mirror("sv_mirror_load", "sg13_lv_pmos", (1, 1), w=2.0, l=4.0, pattern="DABD")
 
 PAIR = MosRow(
@@ -69,14 +73,9 @@ PULLUP = MosRow(
     "DPQRSD",
     ("d", "g", "vdd"),
 )
-INVERTER = MosRow("sv_inverter", (nmos("N", 0.5, 0.13, "y", "a", "vss"), pmos("P", 1.0, 0.13, "y", "a", "vdd")), "DNDDPD", ("a", "y", "vdd", "vss"))
-STARVED = MosRow("sv_inverter_starved", (nmos("N", 0.15, 4.0, "y", "a", "vss"), pmos("P", 0.15, 4.0, "y", "a", "vdd")), "DNDDPD", ("a", "y", "vdd", "vss"))
-NAND = MosRow(
-    "sv_nand",
-    (nmos("N", 0.5, 0.13, "y", "a", "n1"), nmos("M", 0.5, 0.13, "n1", "b", "vss"), pmos("P", 1.0, 0.13, "y", "a", "vdd"), pmos("Q", 1.0, 0.13, "y", "b", "vdd")),
-    "DNMDDPQD",
-    ("a", "b", "y", "vdd", "vss"),
-)
+# unmatched, so no dummies
+INVERTER = MosRow("sv_inverter", (nmos("N", 0.5, 0.13, "y", "a", "vss"), pmos("P", 1.0, 0.13, "y", "a", "vdd")), "NP", ("a", "y", "vdd", "vss"))
+STARVED = MosRow("sv_inverter_starved", (nmos("N", 0.15, 4.0, "y", "a", "vss"), pmos("P", 0.15, 4.0, "y", "a", "vdd")), "NP", ("a", "y", "vdd", "vss"))
 # timer and output logic: short NMOS and longer PMOS, which leak least at ff, 125 C
 LOGIC_N = (0.15, 0.13)
 LOGIC_P = (0.15, 0.3)
@@ -121,7 +120,7 @@ OUTPUT = MosRow(
     "sv_output",
     (nmos("A", 0.3, 0.13, "y", "a", "vss"), nmos("B", 0.3, 0.13, "y", "b", "vss"),
      pmos("P", 0.6, 0.13, "p1", "a", "vdd"), pmos("Q", 0.6, 0.13, "y", "b", "p1")),
-    "DABDDPQD",
+    "ABPQ",
     ("a", "b", "y", "vdd", "vss"),
 )
 # timer comparator: PMOS pair, x against vref, output high while x is above vref
@@ -131,6 +130,45 @@ OSC_COMP = MosRow(
      pmos("P", 1.0, 2.0, "da", "x", "tail"), pmos("Q", 1.0, 2.0, "y", "r", "tail")),
     "DABDDPQD",
     ("x", "r", "y", "tail", "vdd", "vss"),
+)
+# Readers of slow nodes. A bias unit next to the output limits one side, so that the gate's crowbar
+# current never exceeds that unit whatever the input's slope; the other side switches at full strength.
+# Next to the rail instead, the node between it and the switch would dump its charge onto the output
+# as the switch turns on, which ended the one-shot's pulse early in a probe.
+# Without bias (the core off) the limited side is open, so each sits where a rising supply leaves it
+# harmlessly. Pull-down limited by the NMOS bias nbl, with a long pull-up for inputs that stop short
+# of vdd:
+READER_TIMER = MosRow(
+    "sv_reader_timer",
+    (nmos("B", 1.0, 4.0, "y", "bias", "m"), nmos("N", 0.15, 0.13, "m", "a", "vss"), pmos("P", 0.15, 10.0, "y", "a", "vdd")),
+    "BNP",
+    ("a", "y", "bias", "vdd", "vss"),
+)
+READER_LOCK = MosRow(
+    "sv_reader_lock",
+    (nmos("B", 1.0, 4.0, "y", "bias", "m"), nmos("N", 0.15, 0.13, "m", "a", "vss"), pmos("P", 0.15, 4.0, "y", "a", "vdd")),
+    "BNP",
+    ("a", "y", "bias", "vdd", "vss"),
+)
+INVERTER_LIMN = MosRow(
+    "sv_inverter_limn",
+    (nmos("B", 0.5, 4.0, "y", "bias", "m"), nmos("N", *LOGIC_N, "m", "a", "vss"), pmos("P", *LOGIC_P, "y", "a", "vdd")),
+    "BNP",
+    ("a", "y", "bias", "vdd", "vss"),
+)
+# pull-up limited by the PMOS bias pbl
+INVERTER_LIMP = MosRow(
+    "sv_inverter_limp",
+    (nmos("N", *LOGIC_N, "y", "a", "vss"), pmos("B", 1.0, 4.0, "y", "bias", "m"), pmos("P", *LOGIC_P, "m", "a", "vdd")),
+    "NBP",
+    ("a", "y", "bias", "vdd", "vss"),
+)
+NOR_LIMP = MosRow(
+    "sv_nor_limp",
+    (nmos("A", *LOGIC_N, "y", "a", "vss"), nmos("C", *LOGIC_N, "y", "b", "vss"), pmos("B", 1.0, 4.0, "y", "bias", "m"),
+     pmos("P", *LOGIC_P, "m", "b", "p1"), pmos("Q", *LOGIC_P, "p1", "a", "vdd")),
+    "ACBPQ",
+    ("a", "b", "y", "bias", "vdd", "vss"),
 )
 SWITCH_CHARGE = MosRow("sv_switch_charge", (pmos("P", 0.15, 0.3, "d", "g", "s"),), "DPD", ("d", "g", "s", "vdd"))
 SWITCH_DISCHARGE = switch("sv_switch_discharge", 0.15, 0.13, 2)
@@ -146,17 +184,18 @@ RZ = resistor("sv_rz", 36)
 DIVIDER = Divider("sv_divider", (29, 39, 4), w=0.5, l=UNIT_L, pattern=spread({"A": 29, "B": 39, "C": 4}))
 
 C_LOOP = CapArray("sv_cap_loop", 9.0, 4, 4)
-C_READY = CapArray("sv_cap_ready", 9.0, 2, 2)
+C_READY = CapArray("sv_cap_ready", 9.0, 1, 1)
 C_TIMER = CapArray("sv_cap_timer", 9.0, 4, 5)
-C_CLEAR = CapArray("sv_cap_clear", 9.0, 1, 2)
+C_CLEAR = CapArray("sv_cap_clear", 9.0, 1, 1)
 C_HOLD = CapArray("sv_cap_hold", 5.0, 1, 1)
-C_DELAY = CapArray("sv_cap_delay", 9.0, 1, 1)
+C_BIAS = CapArray("sv_cap_bias", 9.0, 1, 1)
 
 PARTS = (
     HBT_CORE, HBT_CTAT, HBT_REPLICA,
-    MIRROR_PTAT, MIRROR_CTAT, MIRROR_REPLICA, MIRROR_BIAS, MIRROR_LOOP, MIRROR_LOAD, MIRROR_TIMER_N, MIRROR_TIMER_P,
-    PAIR, STAGE, PULLUP, INVERTER, STARVED, NAND, SWITCH_LONG, SWITCH_START, SWITCH_TAP,
+    MIRROR_PTAT, MIRROR_CTAT, MIRROR_REPLICA, MIRROR_BIAS, MIRROR_LOOP, MIRROR_LOAD, MIRROR_TIMER_N, MIRROR_TIMER_P, DIODE_P, DIODE_N,
+    PAIR, STAGE, PULLUP, INVERTER, STARVED, SWITCH_LONG, SWITCH_START, SWITCH_TAP,
     R1, R2, R3, RX, RZ, DIVIDER, C_LOOP, C_READY,
     TOGGLE, NOR, NAND_LOGIC, INVERTER_LOGIC, OUTPUT, OSC_COMP, SWITCH_CHARGE, SWITCH_DISCHARGE,
-    C_TIMER, C_CLEAR, C_HOLD, C_DELAY,
+    READER_TIMER, READER_LOCK, INVERTER_LIMN, INVERTER_LIMP, NOR_LIMP,
+    C_TIMER, C_CLEAR, C_HOLD, C_BIAS,
 )

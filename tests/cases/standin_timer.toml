@@ -1,4 +1,4 @@
-# The supervisor's ramp, delay and current decks on a stand-in whose figures are known by hand
+# The supervisor's ramp, delay and current decks on a stand-in whose figures follow from its ideal switches and sources
 include = "signoff/supervisor.limits.toml"
 
 [[cell]]
