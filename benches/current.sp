@@ -43,7 +43,8 @@ if tlast > tw_s
   echo "idd = 1000"
   quit
 end
-let k1 = floor(11u / 50n) + 20
+* rounded, since floor alone gave 219 and put the first window at 10.95 us
+let k1 = floor(11u / 50n + 0.5) + 20
 let k2 = floor(tlast / 50n)
 let k1a = k1 - 20
 let k2a = k2 - 20

@@ -1,16 +1,17 @@
 Ramp: reset held from 0.3 V up to this part's own falling threshold, on a power-up and a fall in {tramp}
 * Three transients of one sample, joined by alterparam and reset:
 *  1. from a released operating point at {vdd}, down to 1.1 V in 1 us, then to 0.9 V at 1.75 mV/us and
-*     fast to 0.3 V, as in the threshold bench: vth is where good first falls, {vdd} when good is low
-*     at the start, 0.3 V when it never falls;
+*     fast to 0.3 V, as in the threshold bench: vth is where good first falls;
 *  2. power-up from 0 V to {vdd} in {tramp}, held 10 us;
 *  3. from a released operating point at {vdd}, held 1 us, then down to 0 V in {tramp}.
 * held_margin (mV) is the least of vdd - vth over every instant with vdd >= 0.3 V and rst_n not
 * asserted (rst_n >= 0.3 vdd), with the first assertion of the fall taken where rst_n crosses.
 * margin_up reads 1000 when reset is held through the whole power-up. held_margin reads -1000 when
-* the power-up ends with rst_n released or with good or ready low, or when the fall does not start
-* released. The released point holds the latch set, and vref at 0.6 V, while the operating point
-* is found; both then go free. Without vref held the solver has landed the bias loops at ss, -40 C
+* the power-up ends with rst_n released or with good or ready low, when the fall does not start
+* released, or when the part has no falling threshold (good low at the start of the first transient,
+* or never falling in it); vth then prints the bound of the sweep, {vdd} or 0.3 V.
+* The released point holds the latch set, and vref at 0.6 V, while the operating point is found;
+* both then go free. Without vref held the solver has landed the bias loops at ss, -40 C
 * on a slow transient point (vref 0.93 V, ready low) that a transient leaves within about 50 us.
 
 .param mode=1
@@ -67,15 +68,18 @@ end
 let half = 0.5 * v(vdd)
 meas tran good_start find v(xdut.good) at=0.9u
 let vth = top
+let found = 0
 if good_start > 0.5 * top
   let vth = 0.3
   let t_fall = 1
   meas tran t_fall when v(xdut.good)=half fall=1 td=1u
   if t_fall < 126.3u
     meas tran vth find v(vdd) at=$&t_fall
+    let found = 1
   end
 end
 set vth_s = $&vth
+set found_s = $&found
 
 * 2. power-up
 alterparam mode = 1
@@ -132,6 +136,11 @@ if start < 0.7 * top
   let margin_fall = -1000
 end
 let margin_up = $up_s
+let found = $found_s
+if found < 0.5
+  let margin_up = -1000
+  let margin_fall = -1000
+end
 let held_margin = margin_up
 if margin_fall < held_margin
   let held_margin = margin_fall

@@ -10,6 +10,8 @@ OUTPUT = "Brst rst_n vss v = v(vdd) * (v(rel) > 0.5)"
 ASSERT = ".model assert sw vt=-1.05"
 NEVER = (".model done sw vt=0.9", ".model done sw vt=100")
 NO_GOOD = ("Bgood good vss", "Bgood flag vss")
+GOOD = "v = v(vdd) * (v(sense) > 0.5)"
+WITHOUT_THRESHOLD = [(GOOD, "v = v(vdd)"), (GOOD, "v = v(vdd) * (v(sense) > 0.5) * (time > 1u)")]
 
 
 def variant(folder: Path, *edits: tuple[str, str]) -> Path:
@@ -20,13 +22,15 @@ def added(*lines: str) -> tuple[str, str]:
     return ".ends supervisor", "\n".join(lines) + "\n.ends supervisor"
 
 
-def run(bench: str, config=CONFIG, tramp: str = "", dips: str = "") -> str:
+def run(bench: str, config=CONFIG, tramp: str = "", dips: str = "", tw: str = "") -> str:
     """The run log of one bench at tt and 27 C, failing where signoff did not run it or voided it."""
     settings = []
     if tramp:
         settings.append(f"tramp={tramp}")
     if dips:
         settings.append(f"dips={dips}")
+    if tw:
+        settings.append(f"tw={tw}")
     at = " ".join(settings)
     study = studies.Study(f"standin_timer_{bench}", "S3", str(config), bench, (("tt", 27),), "", "below 0", at=at)
     return studies.run_once(study, "tt", 27, ROOT)
@@ -87,6 +91,14 @@ def test_ramp_fall_not_starting_released(tmp_path):
 def test_ramp_power_up_ending_low(tmp_path, edit):
     margin_up, held_margin = figures(run("ramp", variant(tmp_path, edit), "100u"), "margin_up", "held_margin")
     assert margin_up == held_margin == -1000
+
+
+# A part whose good never falls, or is low where the threshold transient starts, has no threshold to
+# hold reset against. The bench used to judge it against 0.3 V (+750 mV) or 1.2 V (-150 mV).
+@pytest.mark.parametrize("edit", WITHOUT_THRESHOLD, ids=["never_falling", "low_at_start"])
+def test_ramp_without_a_falling_threshold(tmp_path, edit):
+    log = run("ramp", variant(tmp_path, edit), "100u")
+    assert figures(log, "margin_up", "margin_fall", "held_margin") == [-1000, -1000, -1000]
 
 
 def test_ramp_without_good_is_void(tmp_path):
@@ -175,6 +187,26 @@ def test_current_pulse_after_11_us_is_counted(tmp_path):
     assert studies.figure(run("current", config), "idd") == pytest.approx(7.01, abs=0.01)
 
 
+def released_at(folder: Path, start: str) -> Path:
+    """The stand-in released by a pulse on its set side instead of its count."""
+    pulse = added("Spulse relb vss pulse vss pulsed", f"Vpulse pulse vss pulse(0 1 {start} 1n 1n 1u)", ".model pulsed sw vt=0.5 ron=1 roff=1e12")
+    return variant(folder, NEVER, pulse)
+
+
+# The window starts at 11 us, and the count's 1 uA runs until release.
+@pytest.mark.parametrize("start, idd", [("10.9u", 1000), ("11.1u", 1.1)], ids=["before_11_us", "after_11_us"])
+def test_current_release_near_the_start_of_the_window(tmp_path, start, idd):
+    assert studies.figure(run("current", released_at(tmp_path, start)), "idd") == pytest.approx(idd, abs=0.01)
+
+
+# released at 2.0008 ms, so the window needs tw of 2.0508 ms
+@pytest.mark.parametrize("tw, idd", [("2.0505m", 1000), ("2.0511m", 2)], ids=["past_the_end", "inside"])
+def test_current_release_near_the_end_of_the_run(tw, idd):
+    log = run("current", tw=tw)
+    assert studies.figure(log, "release") == pytest.approx(2.0008e-3, abs=0.05e-6)
+    assert studies.figure(log, "idd") == pytest.approx(idd, abs=0.01)
+
+
 def test_current_release_never_comes(tmp_path):
     assert studies.figure(run("current", variant(tmp_path, NEVER)), "idd") == 1000
 
@@ -183,3 +215,47 @@ def test_current_without_output_port_is_void(tmp_path):
     config = variant(tmp_path, (".subckt supervisor vdd vss rst_n", ".subckt supervisor vdd vss"))
     with pytest.raises(RuntimeError, match="Too many parameters"):
         run("current", config)
+
+
+# release_fall, on a 1 ms ramp with the rail held 8 ms: the stand-in releases at 2.88 ms and the fall
+# starts at 9 ms. Both ramps move 1.2 mV a microsecond, against a 1 us step.
+
+def fall(config=CONFIG) -> str:
+    return run("release_fall", config, "1m")
+
+
+def test_release_fall_hand_value():
+    log = fall()
+    assert figures(log, "vth", "release") == [pytest.approx(1.0, abs=2e-3), pytest.approx(2.876e-3, abs=2e-6)]
+    # asserted at 1.05 V
+    assert studies.figure(log, "held_margin") == pytest.approx(50, abs=2)
+
+
+# Released on the way up while vdd is between two values, and asserted late on the fall, at 0.95 V.
+@pytest.mark.parametrize("low, high, least", [(0.9, 0.92, -100), (0.98, 1.0, -50)], ids=["worst_up", "worst_fall"])
+def test_release_fall_least_margin(tmp_path, low, high, least):
+    window = f"v = v(vdd) * (v(rel) > 0.5 || (time < 9m && v(vdd) > {low} && v(vdd) < {high}))"
+    config = variant(tmp_path, (OUTPUT, f"Brst rst_n vss {window}"), (ASSERT, ".model assert sw vt=-0.95"))
+    assert studies.figure(fall(config), "held_margin") == pytest.approx(least, abs=2)
+
+
+def test_release_fall_release_never_comes(tmp_path):
+    assert studies.figure(fall(variant(tmp_path, NEVER)), "held_margin") == -1000
+
+
+def test_release_fall_released_after_the_fall_starts(tmp_path):
+    log = fall(released_at(tmp_path, "9.05m"))
+    assert studies.figure(log, "release") == pytest.approx(9.05e-3, abs=2e-6)
+    assert studies.figure(log, "held_margin") == -1000
+
+
+# The study used to void its run when good never fell, and took good's first fall after 1 us (1.0 V,
+# +50 mV) when good was low at the start.
+@pytest.mark.parametrize("edit", WITHOUT_THRESHOLD, ids=["never_falling", "low_at_start"])
+def test_release_fall_without_a_falling_threshold(tmp_path, edit):
+    assert studies.figure(fall(variant(tmp_path, edit)), "held_margin") == -1000
+
+
+def test_release_fall_without_good_is_void(tmp_path):
+    with pytest.raises(RuntimeError, match=r"no such vector as v\(xdut.good\)"):
+        fall(variant(tmp_path, NO_GOOD))

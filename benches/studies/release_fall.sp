@@ -2,7 +2,9 @@ Release then fall: reset held on a power-up in {tramp}, the rail held until the 
 * The full sequence that the ramp bench shortens with a released operating point. vth is taken as in
 * the ramp bench, from a released operating point (latch set, vref held at 0.6 V) at 1.75 mV/us.
 * The second run rises from 0 V in {tramp}, holds tw and falls to 0 V in {tramp}. held_margin (mV) is the least of vdd - vth over every
-* instant with vdd >= 0.3 V and rst_n not asserted; -1000 when rst_n is not released before the fall.
+* instant with vdd >= 0.3 V and rst_n not asserted; -1000 when rst_n is not released before the fall,
+* or when the part has no falling threshold (good low at the start of the first run, or never falling
+* in it); vth then prints the bound of the sweep, {vdd} or 0.3 V.
 
 .param mode=0
 .param rel0={mode == 0 ? 1 : 0}
@@ -33,11 +35,26 @@ set tf_str = $&tf_s
 set top_s = $&vdd_s
 
 tran 0.1u 126.3u 0 0.5u
+if time[length(time) - 1] < 126.2u
+  let tlast = time[length(time) - 1]
+  echo "release_fall: the threshold transient stopped at $&tlast s"
+  quit 1
+end
 let half = 0.5 * v(vdd)
-let vth = 0.3
-meas tran t_fall when v(xdut.good)=half fall=1 td=1u
-meas tran vth find v(vdd) at=$&t_fall
+meas tran good_start find v(xdut.good) at=0.9u
+let vth = vdd_s
+let found = 0
+if good_start > 0.5 * vdd_s
+  let vth = 0.3
+  let t_fall = 1
+  meas tran t_fall when v(xdut.good)=half fall=1 td=1u
+  if t_fall < 126.3u
+    meas tran vth find v(vdd) at=$&t_fall
+    let found = 1
+  end
+end
 set vth_s = $&vth
+set found_s = $&found
 
 alterparam mode = 1
 reset
@@ -57,6 +74,9 @@ if r0 < 0
   let held_margin = -1000
 end
 if r0 > $tf_str
+  let held_margin = -1000
+end
+if $found_s < 0.5
   let held_margin = -1000
 end
 echo "vth = $&vth2"

@@ -1,4 +1,4 @@
-# The supervisor's ramp, delay and current decks on a stand-in whose figures follow from its ideal switches and sources
+# The supervisor's ramp, delay and current decks, and the release_fall study's, on a stand-in whose figures follow from its ideal switches and sources
 include = "signoff/supervisor.limits.toml"
 
 [[cell]]
@@ -20,3 +20,8 @@ may_fail = ["r0", "t_up", "g0", "a1", "r1", "a2", "r2"]
 name = "current"
 deck = "benches/current.sp"
 may_fail = ["r0"]
+
+[[bench]]
+name = "release_fall"
+deck = "benches/studies/release_fall.sp"
+may_fail = ["t_fall", "r0"]
