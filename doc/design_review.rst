@@ -131,7 +131,7 @@ Where a cover does not exist yet, the last column names the build step, as numbe
      - ``t_release`` is the least over the power-up and each dip and reads -1000 when a release or an assertion is missing.
        The ``ramp`` bench reads -1000 when ``good`` and ``ready`` are not both high at the end of the power-up, and ``release_delay_mc`` runs the count over mismatch at -40 C and 125 C.
        The ``ramp`` bench and the ``release_fall`` study also read -1000 for a part with no falling threshold (``good`` low where the threshold transient starts, or never falling in it), which has nothing to hold reset against.
-       Before, the ``ramp`` bench judged such a part against 0.3 V or 1.2 V, and the study voided its run.
+       Before, the ``ramp`` bench judged such a part against 0.3 V or 1.2 V, and the study voided its run where ``good`` never fell.
      - ``benches/delay.sp`` and ``benches/ramp.sp``, with stand-in cases for a release that never comes, a dip that does not assert, and the least of three releases in two positions.
        ``benches/studies/release_fall.sp``, with stand-in cases for its hand value, the least margin on the way up and on the fall, and each -1000 branch.
        On the supervisor at tt, 27 C the power-up reads ``t_release`` 4581 us (``make timer-timer_delay_tt``). The dips have run only on the stand-in.
