@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all views test check-layout signoff commit-views clean studies study-startup study-headroom study-operating-point study-hysteresis-shorted study-emitter-ratio study-startup-leg study-leakage timer study-release-fall
+.PHONY: all views test check-layout signoff commit-views clean studies study-startup study-headroom study-operating-point study-hysteresis-shorted study-emitter-ratio study-startup-leg study-leakage study-release-fall
 
 all: views signoff
 
@@ -13,7 +13,7 @@ test:
 	$(PYTHON) -m pytest -q -rx
 
 LAYOUT_PAIRS = hbt_pair_1x8 hbt_pair_1x8_dummy hbt_pair_2x16
-LAYOUT_RINGED = $(LAYOUT_PAIRS) ring_ptap_small ring_ntap_medium ring_ptap_large mos_row_pair
+LAYOUT_RINGED = $(LAYOUT_PAIRS) ring_ptap_small ring_ntap_medium ring_ptap_large mos_row_pair mos_row_hv_switch mos_row_hv_stack mos_row_hv_wide
 
 # guard rings first, so that a missing ring is reported even when the gradient test also fails
 check-layout: views
@@ -45,15 +45,6 @@ study-emitter-ratio: views
 study-startup-leg: views
 	$(PYTHON) benches/studies/run.py startup_leg
 	$(PYTHON) benches/studies/run.py startup_leg_1to1
-
-# the timer's benches at a few points, outside CI; each count costs several core-minutes
-TIMER_STUDIES = timer_delay_tt timer_delay_ff timer_current timer_ramp_power_up timer_ramp_100u timer_ramp_slow timer_ramp_slow_cold
-
-timer: views
-	$(MAKE) -j5 $(TIMER_STUDIES:%=timer-%)
-
-timer-%:
-	$(PYTHON) benches/studies/run.py $*
 
 study-leakage: views
 	$(PYTHON) benches/studies/leakage.py

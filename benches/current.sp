@@ -1,10 +1,10 @@
-Current: supply current at {vdd}, worst 1 us average from 10 us after vdd reaches {vdd} through the count to 50 us after release
+Current: supply current at {vdd}, worst 1 us average from 10 us after vdd reaches {vdd} through the delay to 50 us after release
 * vdd rises from 0 V in 1 us and holds. The block's current is read in a 0 V source between the rail
 * and its vdd pin, so the rail capacitor is not in it. The charge is integrated on the simulator's own
 * points and the 1 us averages are taken on a 50 ns grid, the first ending at 12 us. idd (uA) reads
 * 1000 when rst_n is not released (rst_n through 0.3 vdd) between 11 us and tw - 50 us.
 
-.param tw=8m
+.param tw=7m
 .csparam tw_s={tw}
 
 * the power-up is cut into 50 ns pieces, as in the threshold bench
@@ -19,12 +19,10 @@ Crail vdd 0 50p
 Xdut vblock 0 rst_n supervisor
 Cload rst_n 0 100f
 
-* The counting decks bound the truncation error on charges down to 3 fC. The default 10 fC is about
-* the whole swing of a logic node here, so the solver took long steps across slow edges and then
-* stalled its time step where the next edge began.
-.option chgtol=3e-15
 .control
-tran 50n $&tw_s 0 1u
+* The charge is integrated on the simulator's own points, so a long step where nothing moves loses
+* nothing; the edges are resolved by the truncation error.
+tran 50n $&tw_s 0 5u
 if time[length(time) - 1] < 0.9999 * tw_s
   let tlast = time[length(time) - 1]
   echo "current: the transient stopped at $&tlast s"

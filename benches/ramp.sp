@@ -2,55 +2,55 @@ Ramp: reset held from 0.3 V up to this part's own falling threshold, on a power-
 * Three transients of one sample, joined by alterparam and reset:
 *  1. from a released operating point at {vdd}, down to 1.1 V in 1 us, then to 0.9 V at 1.75 mV/us and
 *     fast to 0.3 V, as in the threshold bench: vth is where good first falls;
-*  2. power-up from 0 V to {vdd} in {tramp}, held 10 us;
-*  3. from a released operating point at {vdd}, held 1 us, then down to 0 V in {tramp}.
+*  2. power-up from 0 V, after 1 us, to {vdd} in {tramp}, held 50 us, since the reference settles 15 us to 25 us
+*     after a 1 us power-up;
+*  3. from a released operating point at {vdd}, held 1 us, then down towards 0 V in {tramp}, stopped
+*     at 0.24 V, below which nothing is judged.
 * held_margin (mV) is the least of vdd - vth over every instant with vdd >= 0.3 V and rst_n not
 * asserted (rst_n >= 0.3 vdd), with the first assertion of the fall taken where rst_n crosses.
 * margin_up reads 1000 when reset is held through the whole power-up. held_margin reads -1000 when
 * the power-up ends with rst_n released or with good or ready low, when the fall does not start
 * released, or when the part has no falling threshold (good low at the start of the first transient,
 * or never falling in it); vth then prints the bound of the sweep, {vdd} or 0.3 V.
-* The released point holds the latch set, and vref at 0.6 V, while the operating point is found;
-* both then go free. Without vref held the solver has landed the bias loops at ss, -40 C
+* The released point holds the latch set, the clear low, x charged and vref at 0.6 V while the operating
+* point is found; all then go free. Without vref held the solver has landed the bias loops at ss, -40 C
 * on a slow transient point (vref 0.93 V, ready low) that a transient leaves within about 50 us.
 
 .param mode=1
 .param rel0={mode == 1 ? 0 : 1}
 .param tr=tramp
-.param ta={mode == 0 ? 1u : mode == 1 ? tr : 1u}
-.param tb={mode == 0 ? 2u : mode == 1 ? tr + 10u : 1u + tr}
-.param vb={mode == 0 ? 1.1 : mode == 1 ? vdd : 0}
-.param tc={mode == 0 ? 116.3u : tb + 1u}
-.param vc={mode == 0 ? 0.9 : vb}
-.param td={mode == 0 ? 126.3u : tc + 1u}
-.param vd={mode == 0 ? 0.3 : vb}
 .param v0={mode == 1 ? 0 : vdd}
+.param on={mode > 0 ? 1 : 0}
+.param up={mode == 1 ? 1 : 0}
+.param thr={mode == 0 ? 1 : 0}
 .csparam tramp_s={tr}
 .csparam vdd_s={vdd}
 
-Vsup vdd 0 pwl(0 {v0} {ta} {vdd} {tb} {vb} {tc} {vc} {td} {vd})
+* Two sources in series, each zero outside its own transient: the ramp of the power-up or the fall,
+* held 1 us at its start and cut into 20 pieces whose corners keep the step short on it, and the
+* threshold stimulus.
+Vramp vdd n1 pwl(0 {on * v0} 1u {on * v0}
++ {1u + 0.05 * tr} {on * vdd * (up ? 0.05 : 0.95)} {1u + 0.1 * tr} {on * vdd * (up ? 0.1 : 0.9)} {1u + 0.15 * tr} {on * vdd * (up ? 0.15 : 0.85)} {1u + 0.2 * tr} {on * vdd * (up ? 0.2 : 0.8)}
++ {1u + 0.25 * tr} {on * vdd * (up ? 0.25 : 0.75)} {1u + 0.3 * tr} {on * vdd * (up ? 0.3 : 0.7)} {1u + 0.35 * tr} {on * vdd * (up ? 0.35 : 0.65)} {1u + 0.4 * tr} {on * vdd * (up ? 0.4 : 0.6)}
++ {1u + 0.45 * tr} {on * vdd * (up ? 0.45 : 0.55)} {1u + 0.5 * tr} {on * vdd * (up ? 0.5 : 0.5)} {1u + 0.55 * tr} {on * vdd * (up ? 0.55 : 0.45)} {1u + 0.6 * tr} {on * vdd * (up ? 0.6 : 0.4)}
++ {1u + 0.65 * tr} {on * vdd * (up ? 0.65 : 0.35)} {1u + 0.7 * tr} {on * vdd * (up ? 0.7 : 0.3)} {1u + 0.75 * tr} {on * vdd * (up ? 0.75 : 0.25)} {1u + 0.8 * tr} {on * vdd * (up ? 0.8 : 0.2)}
++ {1u + 0.85 * tr} {on * vdd * (up ? 0.85 : 0.15)} {1u + 0.9 * tr} {on * vdd * (up ? 0.9 : 0.1)} {1u + 0.95 * tr} {on * vdd * (up ? 0.95 : 0.05)} {1u + 1 * tr} {on * vdd * (up ? 1 : 0)})
+Vthr n1 0 pwl(0 {thr * vdd} 1u {thr * vdd} 2u {thr * 1.1} 116.3u {thr * 0.9} 126.3u {thr * 0.3})
 Crail vdd 0 50p
 Xdut vdd 0 rst_n supervisor
 Cload rst_n 0 100f
 .ic v(xdut.rel)={rel0 * v0} v(xdut.relb)={(1 - rel0) * v0} v(xdut.vref)={rel0 * 0.6}
+.ic v(xdut.clr)={(1 - rel0) * v0} v(xdut.hold)={(1 - rel0) * v0} v(xdut.holdb)={rel0 * v0} v(xdut.x)={rel0 * v0}
 
-* The counting decks bound the truncation error on charges down to 3 fC. The default 10 fC is about
-* the whole swing of a logic node here, so the solver took long steps across slow edges and then
-* stalled its time step where the next edge began.
-.option chgtol=3e-15
 .control
 * every run leaves its own plot, so the numbers that cross runs are kept as strings
 let top = vdd_s
-let tmax = tramp_s / 100
-* a step of 1 us has stalled the time step where the count starts on a 10 ms ramp
-if tmax > 0.5u
-  let tmax = 0.5u
+let tmax = tramp_s / 2000
+if tmax < 1u
+  let tmax = 1u
 end
-if tmax < 10n
-  let tmax = 10n
-end
-let tstop2 = tramp_s + 10u
-let tstop3 = 1u + tramp_s
+let tstop2 = 1u + tramp_s + 50u
+let tstop3 = 1u + 0.8 * tramp_s
 set top_s = $&top
 set tmax_s = $&tmax
 set tstop2_s = $&tstop2
@@ -59,7 +59,7 @@ set tstop3_s = $&tstop3
 * 1. the sample's own falling threshold
 alterparam mode = 0
 reset
-tran 0.1u 126.3u 0 0.5u
+tran 0.1u 126.3u 0 1u
 if time[length(time) - 1] < 126.2u
   let tlast = time[length(time) - 1]
   echo "ramp: the threshold transient stopped at $&tlast s"

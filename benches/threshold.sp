@@ -22,8 +22,6 @@ Xdut vdd 0 rst_n supervisor
 Cload rst_n 0 100f
 
 .control
-* A step of 0.25 us stalls less often at the timer's edges but costs half as much again, which CI
-* cannot hold.
 tran 10n 306.6u 0 0.5u
 * a run that stopped early prints nothing, so that it cannot pass for a measurement
 if time[length(time) - 1] < 306.5u

@@ -9,6 +9,7 @@ KIT_DEVICES = {
     "npn13G2": 4,
     "sg13_lv_nmos": 4,
     "sg13_lv_pmos": 4,
+    "sg13_hv_nmos": 4,
     "rppd": 3,
     "cap_cmim": 2,
 }

@@ -1,4 +1,4 @@
-* Supervisor: analog core, release timer and output stage.
+* Supervisor: analog core, release ramp and output stage.
 * Schematic of record. Every instance is a library primitive from crisp_rail/supervisor/parts.py.
 
 .subckt supervisor vdd vss rst_n
@@ -56,63 +56,34 @@ Xinv3 goodb good vdd vss sv_inverter_logic
 
 Xcgood good vss vss sv_cap_hold
 
-* clear: high while good is low; it rises with vdd at power-up. The second input is the fast
-* path's, tied high until that path exists. A full-size NAND drives the coupling capacitor.
-Xclr good vdd clr vdd vss sv_nand_logic
+* guard: hold rises at once when good falls and falls at one nbl unit when good rises, so the clear
+* lasts about 25 us on the restored rail, long enough for the ramp switch to empty x. hold is coupled
+* to vdd and holdb held at vss, so a rising supply starts in the clear state.
+Xguard good hold nbl vdd vss sv_inverter_limn
+Xchold hold vdd vss sv_cap_guard
+Xgsense hold holdb nbl vdd vss sv_reader_lock
+Xcholdb holdb vss vss sv_cap_hold
+Xclr holdb clr nbl vdd vss sv_inverter_limn
 Xcclr clr vdd vss sv_cap_clear
 
-* timer: a half copy of vref/(4 R3) charges x, a comparator against vref trips, and x is discharged.
-* The core's copy is mirrored twice so that x and the tail do not swing the core's gates. Every
-* reader of a slow node below has one side limited by a bias unit (nbl or pbl), so its crowbar
-* current stays within that unit.
-Xmtn tref tn pbl vss sv_mirror_timer_n
-Xmtp tn chg ptail nbl vdd sv_mirror_timer_p
-* the limited gates' bias, one unit each way, held by its own capacitor
-Xdpbl pbl vdd sv_diode_p
-Xcpbl pbl vdd vss sv_cap_bias
+* ramp bias: vref/(4 R3) copied away from the core's gates
+Xmtn tref tn vss sv_mirror_timer_n
+Xmtp tn ptail nbl vdd sv_mirror_timer_p
+* the limited gates' bias, held by its own capacitor
 Xdnbl nbl vss sv_diode_n
 Xcnbl nbl vss vss sv_cap_bias
-Xrun clr rel run vdd vss sv_nor
-Xrunb run runb vdd vss sv_inverter_logic
-Xsch x runb chg vdd sv_switch_charge
+
+* ramp: x charges from a copy of the core's currents and is emptied while clr is high
+Xcopy gp g3 x vdd sv_copy
 Xctim x vss vss sv_cap_timer
+Xsx x clr vss vss sv_switch_ramp
 Xcomp x vref xc ptail vdd vss sv_osc_comp
-Xtsense xc xd nbl vdd vss sv_reader_timer
-Xtsharp xd xe pbl vdd vss sv_inverter_limp
+Xtsense xc xd nbl tn vdd vss sv_reader_ramp
 
-* one-shot: a trip sets the latch, whose k0 clocks stage 1 and discharges x; a chain with limited
-* rising edges and 38 fF on kd1 resets it 0.3 us to 1.6 us later, after x is at ground and the
-* comparator has turned back, so one trip cannot set it twice. k0 rises and falls at full strength.
-* The limited edges land only where the gate that reads them cannot draw through both sides: the
-* set side of the latch, and kr falling while k0b is high.
-Xkset xe k0 k0b pbl vdd vss sv_nor_limp
-Xkres kr k0b k0 vdd vss sv_nor
-Xkd1 k0b kd1 pbl vdd vss sv_inverter_limp
-Xckd kd1 vss vss sv_cap_hold
-Xkd2 kd1 kd2 pbl vdd vss sv_inverter_limp
-Xkd3 kd2 kr nbl vdd vss sv_inverter_limn
-Xsdis x k0 vss vss sv_switch_discharge
-* x held at zero while the timer is stopped
-Xshold x runb vss vss sv_switch_discharge
-
-* 8-stage ripple counter; stage k toggles when stage k-1 falls
-* clrb drives 24 gates, so it is a full-size inverter for a sharp edge
-Xclrb clr clrb vdd vss sv_inverter
-Xt1 k0 clrb q1 qb1 vdd vss sv_toggle
-Xt2 qb1 clrb q2 qb2 vdd vss sv_toggle
-Xt3 qb2 clrb q3 qb3 vdd vss sv_toggle
-Xt4 qb3 clrb q4 qb4 vdd vss sv_toggle
-Xt5 qb4 clrb q5 qb5 vdd vss sv_toggle
-Xt6 qb5 clrb q6 qb6 vdd vss sv_toggle
-Xt7 qb6 clrb q7 qb7 vdd vss sv_toggle
-Xt8 qb7 clrb q8 qb8 vdd vss sv_toggle
-
-* release latch, set at count 129 (q8 and q1), one trip after the ripple through every stage, so
-* that the ripple and the release fall in different microseconds; cleared by clr, which also holds it
-* clear at power-up
-Xlfin qb8 qb1 fin vdd vss sv_nor
+* release latch, set once x is above vref, with the set input blocked while clr is high
+Xset clr xd set tn vdd vss sv_nor_limp
 Xlset clr relb rel vdd vss sv_nor
-Xlres fin rel relb vdd vss sv_nor
+Xlres set rel relb vdd vss sv_nor
 
 * output: low while clr is high or the latch is clear
 Xout clr relb rst_n vdd vss sv_output

@@ -1,8 +1,12 @@
 import importlib.util
+import math
+import re
 import sys
 from pathlib import Path
 
 import pytest
+
+from crisp_rail.supervisor.parts import PARTS
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("leakage", ROOT / "benches" / "studies" / "leakage.py")
@@ -11,225 +15,169 @@ sys.modules["leakage"] = leakage
 spec.loader.exec_module(leakage)
 
 DECK = (ROOT / leakage.DECK).read_text()
-NETLIST = (ROOT / "netlists" / "supervisor.spice").read_text()
+I_CHARGE = 2.0
+VOLTS = {"vdd": 1.2, "good": 1.2, "clr": 0.001, "gp": 0.98, "g3": 1.02, "m1": 1.19, "m2": 1.18, "m3": 1.17,
+         "m4": 1.12, "ptail": 0.8, "vref": 0.6}
+# devices alone in pA, the same at both levels; the hand sums are 6, -4, -7, -20 and -14 pA
 REFERENCE = {
-    "i_nmos": 1.0, "i_nmos_stack2": 0.1, "i_nmos_stack3": 0.01, "i_pmos": 10.0, "i_pmos_stack2": 100.0,
-    "i_output_nmos": 1000.0, "i_output_pmos": 1e4, "i_output_pmos_stack2": 1e5,
-    "i_full_nmos": 20.0, "i_full_pmos": 200.0, "i_long_pmos": 300.0, "i_starved_nmos": 3.0, "i_starved_pmos": 30.0,
+    "m1": {"drain": 3.0, "source": 2.0, "shunt": 1.0},
+    "m2": {"drain": -3.0, "source": -2.0, "shunt": 1.0},
+    "m3": {"drain": -4.0, "source": -4.0, "shunt": 1.0},
+    "m4": {"drain": -10.0, "source": -11.0, "shunt": 1.0},
+    "x": {"drain": -60.0, "switch": 40.0, "comparator": 1.0, "shunt": 5.0},
 }
-# off devices of the released state, by reference
-RELEASED = {
-    "i_nmos": 28, "i_nmos_stack2": 8, "i_nmos_stack3": 0, "i_pmos": 58, "i_pmos_stack2": 1,
-    "i_output_nmos": 2, "i_output_pmos": 0, "i_output_pmos_stack2": 0,
-    "i_full_nmos": 1, "i_full_pmos": 0, "i_long_pmos": 0, "i_starved_nmos": 0, "i_starved_pmos": 0,
-}
-HAND_NA = sum(RELEASED[name] * value for name, value in REFERENCE.items())
-
-# the analog core's readers, which sit on vdd and not in the timer
-CORE_GATES = {"xsense", "xready", "xinv1", "xinv2", "xgate", "xinv3"}
-DECK_NETS = {"vdd": "vl", "vss": "0", "rst_n": "rst", "nbl": "nb", "pbl": "pb"}
 
 
-def released() -> dict[str, float]:
-    volts = {"vl": 1.2, "good": 1.2, "xc": 0, "xd": 1.2, "xe": 0, "k0": 0, "k0b": 1.2, "kd1": 0, "kd2": 1.2,
-             "kr": 0, "clr": 0, "clrb": 1.2, "run": 0, "runb": 1.2, "fin": 1.2, "rel": 1.2, "relb": 0, "rst": 1.2}
-    for stage in range(1, 9):
-        internal = {1: (0, 1.2, 1.2, 1.2), 2: (1.2, 1.2, 1.2, 0), 8: (1.2, 0, 1.2, 1.2)}.get(stage, (0, 1.2, 0, 1.2))
-        volts |= {f"xt{stage}.s{k}": level for k, level in enumerate(internal, 1)}
-        high = stage in (1, 8)
-        volts |= {f"q{stage}": 1.2 if high else 0, f"qb{stage}": 0 if high else 1.2}
-    return volts
+def leaking(node: str, level: int, pa: float) -> dict[str, float]:
+    """Figures that put pa on the node in both the op and the hand sum, through the node's shunt."""
+    others = sum(value for name, value in REFERENCE[node].items() if name != "shunt")
+    return {f"ref_{node}_shunt_{level}": pa - others, f"leak_{node}_{level}": pa,
+            f"share_{node}_{level}": pa / (10 * I_CHARGE)}
 
 
-def log(volts=None, **figures) -> str:
-    values = REFERENCE | {"i_logic": HAND_NA / 1000, "i_switch_discharge": 0.6, "i_switch_charge": 0.9,
-                          "i_charge": 65.0, "share_switch_discharge": 0.92, "share_switch_charge": 1.38} | figures
-    states = [f"state: {node} {value}" for node, value in (volts or released()).items()]
-    return "\n".join(["state: name volts", *states, *(f"{name} = {value}" for name, value in values.items())]) + "\n"
+def log(**changed) -> str:
+    """A run's log as the deck prints it, with the node voltages and the devices alone under labels."""
+    figures = {}
+    for level in leakage.LEVELS:
+        figures |= {f"node: v_{node}_{level}": value for node, value in (VOLTS | {"x": level / 1000}).items()}
+        figures |= {f"i_charge_{level}": I_CHARGE, f"i_ramp_{level}": 2.05}
+        for node, devices in REFERENCE.items():
+            hand = sum(devices.values())
+            figures |= {f"leak_{node}_{level}": hand, f"share_{node}_{level}": hand / (10 * I_CHARGE)}
+            figures |= {f"device: ref_{node}_{name}_{level}": value for name, value in devices.items()}
+    for name, value in changed.items():
+        label = next((key for key in figures if key.split()[-1] == name), name)
+        figures[label] = value
+    lines = ["Doing analysis at TEMP = 125.000000 and TNOM = 27.000000", "No. of Data Rows : 1"]
+    return "\n".join(lines + [f"{name} = {value}" for name, value in figures.items()]) + "\n"
 
 
-def instances(text: str) -> dict[str, tuple[str, tuple[str, ...]]]:
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower().startswith("x") and words[-1] in leakage.CELLS:
-            found[words[0].lower()] = (words[-1], tuple(word.lower() for word in words[1:-1]))
-    return found
+def test_hand_sum_adds_the_devices_of_each_node():
+    point = leakage.point(log(), 600)
+    assert [point.hand(node) for node in leakage.NODES] == [6.0, -4.0, -7.0, -20.0, -14.0]
+    assert point.hand_share("x") == pytest.approx(-0.7)
 
 
-def test_deck_logic_matches_the_netlist():
-    netlist = {
-        name: (cell, tuple(DECK_NETS.get(net, net) for net in nets))
-        for name, (cell, nets) in instances(NETLIST).items()
-        if name not in CORE_GATES
-    }
-    assert instances(DECK) == netlist
+def test_quiet_path_meets_and_agrees():
+    text, disagreements = leakage.record(log())
+    assert disagreements == []
+    assert "hand sum: agrees" in text and "shares: met, worst -1% from the op on m4 with x at 0.6 V" in text
+    assert text.endswith("study leakage: met\n")
 
 
-def test_released_state_takes_each_reference_as_often_as_the_gates_need():
-    level = leakage.levels(leakage.state(log()))
-    gates = leakage.gates(DECK)
-    for name, expected in RELEASED.items():
-        alone = {figure: float(figure == name) for figure in REFERENCE}
-        assert sum(leakage.leakage(gate, level, alone)[0] for gate in gates) == expected, name
+@pytest.mark.parametrize("share, met", [(19.99, True), (20.0, False), (20.01, False), (-20.01, False), (math.nan, False)])
+def test_share_at_the_limit(share, met):
+    assert leakage.share_met(share) is met
 
 
-def test_released_state_sums_each_gate():
-    text = leakage.record(DECK, log(), leakage.CONFIG)
-    assert "State: count 129, rel=1, clr=0, xc=0, k0=0, kr=0, rst=1." in text
-    assert f"hand total = {HAND_NA / 1000:.4g} uA" in text
-    assert "hand / simulated = 1.000 (agrees)" in text
-
-
-def test_budget_just_past_fails_and_just_inside_passes():
-    assert not leakage.budget_met(0.5001, 0.3)
-    assert leakage.budget_met(0.4999, 0.3)
-    assert leakage.budget_met(0.5, 0.5)
-
-
-def test_budget_takes_the_larger_figure_in_either_order():
-    assert not leakage.budget_met(0.3, 0.5001) and not leakage.budget_met(0.5001, 0.3)
-    assert leakage.budget_met(0.3, 0.4999) and leakage.budget_met(0.4999, 0.3)
-
-
-def test_switches_take_the_worst_in_either_order():
-    assert not leakage.switches_met([1.0, 20.01]) and not leakage.switches_met([20.01, 1.0])
-    assert leakage.switches_met([1.0, 19.99]) and leakage.switches_met([19.99, 1.0])
-    assert not leakage.switches_met([20.0, 1.0])
-    assert not leakage.switches_met([])
-
-
-def test_record_meets_the_budget_just_inside_and_misses_it_just_past():
-    scale = 0.15
-    scaled = {name: scale * value for name, value in REFERENCE.items()}
-    inside = leakage.record(DECK, log(i_logic=0.4999, **scaled), leakage.CONFIG)
-    assert f"hand total = {scale * HAND_NA / 1000:.4g} uA" in inside and "study leakage: met" in inside
-    past = leakage.record(DECK, log(i_logic=0.5001, **scaled), leakage.CONFIG)
-    assert "logic budget: missed" in past and "study leakage: missed" in past
-
-
-def test_record_misses_the_budget_on_the_hand_sum_alone():
-    scale = 500.1 / HAND_NA
-    scaled = {name: scale * value for name, value in REFERENCE.items()}
-    text = leakage.record(DECK, log(i_logic=0.45, **scaled), leakage.CONFIG)
-    assert "hand total = 0.5001 uA" in text and "simulated i_logic = 0.45 uA" in text
-    assert "logic budget: missed" in text and "study leakage: missed" in text
-
-
-@pytest.mark.parametrize("shares", [(20.01, 1.0), (1.0, 20.01)])
-def test_record_misses_on_either_switch_just_past(shares):
-    figures = dict(zip(("share_switch_discharge", "share_switch_charge"), shares))
-    text = leakage.record(DECK, log(**figures), leakage.CONFIG)
-    assert "switches on x: missed, worst 20%" in text and "study leakage: missed" in text
-
-
-def test_hand_sum_more_than_30_percent_off_disagrees():
-    assert leakage.agrees(1.0, 1.29) and leakage.agrees(1.0, 0.71)
-    assert not leakage.agrees(1.0, 1.31) and not leakage.agrees(1.0, 0.69)
-    assert not leakage.agrees(0.0, 0.0)
-
-
-@pytest.mark.parametrize(("ratio", "verdict"), [(1.31, "disagrees"), (0.69, "disagrees"), (1.29, "agrees")])
-def test_record_judges_the_agreement(ratio, verdict):
-    scaled = {name: 0.1 * value for name, value in REFERENCE.items()}
-    text = leakage.record(DECK, log(i_logic=0.1 * HAND_NA / 1000 / ratio, **scaled), leakage.CONFIG)
-    assert f"hand / simulated = {ratio:.3f} ({verdict})" in text
-    assert ("study leakage: met" in text) == (verdict == "agrees")
-
-
-@pytest.mark.parametrize(("inputs", "expected"), [((1, 1), 20.0), ((0, 1), 1.0), ((1, 0), 1.0), ((0, 0), 0.1)])
-def test_nand_takes_its_off_network(inputs, expected):
-    gate = leakage.Gate("g", leakage.NAND, ("a", "b"), "y")
-    level = {"a": bool(inputs[0]), "b": bool(inputs[1]), "y": not all(inputs)}
-    assert leakage.leakage(gate, level, REFERENCE)[0] == pytest.approx(expected)
+@pytest.mark.parametrize("share, verdict", [(20.01, "missed"), (19.99, "met"), (-20.01, "missed")])
+def test_record_judges_a_share_just_past_or_under(share, verdict):
+    text, disagreements = leakage.record(log(**leaking("x", 300, share * 10 * I_CHARGE)))
+    assert disagreements == []
+    assert f"shares: {verdict}, worst {share:.4g}%" in text and "on x with x at 0.3 V" in text
+    assert text.endswith(f"study leakage: {verdict}\n")
 
 
 @pytest.mark.parametrize(
-    ("kind", "high", "low"),
-    [(leakage.INVERTER, 10.0, 1.0), (leakage.FULL_INVERTER, 200.0, 20.0), (leakage.STARVED_INVERTER, 30.0, 3.0),
-     (leakage.TIMER_READER, 300.0, 1.0)],
+    "shares, expected",
+    [({"m1": 5.0, "x": 7.0}, "x"), ({"m1": 7.0, "x": 5.0}, "m1"), ({"m1": -7.0, "x": 5.0}, "m1"),
+     ({"m1": 5.0, "x": -7.0}, "x"), ({"m1": 5.0, "x": math.nan}, "x")],
 )
-def test_inverter_takes_its_own_size(kind, high, low):
-    gate = leakage.Gate("g", kind, ("a",), "y")
-    assert leakage.leakage(gate, {"a": True, "y": False}, REFERENCE)[0] == high
-    assert leakage.leakage(gate, {"a": False, "y": True}, REFERENCE)[0] == low
+def test_worst_node_in_either_order(shares, expected):
+    assert leakage.worst(shares)[0] == expected
 
 
-@pytest.mark.parametrize(
-    ("inputs", "expected"), [((0, 0), 2.0), ((1, 0), 10.0), ((0, 1), 10.0), ((1, 1), 100.0)]
-)
-def test_nor_takes_its_off_network(inputs, expected):
-    gate = leakage.Gate("g", leakage.NOR, ("a", "b"), "y")
-    level = {"a": bool(inputs[0]), "b": bool(inputs[1]), "y": not any(inputs)}
-    assert leakage.leakage(gate, level, REFERENCE)[0] == pytest.approx(expected)
+@pytest.mark.parametrize("first, second", [(("m2", 600), ("x", 300)), (("x", 300), ("m2", 600))])
+def test_record_picks_the_worst_node_in_either_order(first, second):
+    text, _ = leakage.record(log(**leaking(*first, 300.0), **leaking(*second, 200.0)))
+    node, level = first
+    assert f"worst 15% from the op on {node} with x at {level / 1000:g} V" in text
 
 
-def test_gate_whose_output_contradicts_its_inputs_fails():
-    gate = leakage.Gate("g", leakage.NOR, ("a", "b"), "y")
-    with pytest.raises(RuntimeError, match="where its inputs give 0"):
-        leakage.leakage(gate, {"a": True, "b": False, "y": True}, REFERENCE)
-
-
-def test_one_shot_that_reads_the_wrong_way_fails():
-    with pytest.raises(RuntimeError, match="xkset reads 1 at k0b, where its inputs give 0"):
-        leakage.record(DECK, log(released() | {"k0": 1.2}), leakage.CONFIG)
-
-
-def test_logic_cell_without_gates_fails():
-    deck = DECK.replace("Xkd2 kd1 kd2 pb vl 0 sv_inverter_limp", "Xkd2 kd1 kd2 pb vl 0 sv_inverter_weak")
-    with pytest.raises(RuntimeError, match="no gates for sv_inverter_weak"):
-        leakage.gates(deck)
-
-
-def test_instance_with_the_wrong_net_count_fails():
-    deck = DECK.replace("Xclr good vl clr vl 0 sv_nand_logic", "Xclr good clr vl 0 sv_nand_logic")
-    with pytest.raises(RuntimeError, match="Xclr has 4 nets where sv_nand_logic has 5 ports"):
-        leakage.gates(deck)
-
-
-@pytest.mark.parametrize(
-    "name",
-    ["i_nmos_stack2", "i_full_nmos", "i_full_pmos", "i_starved_nmos", "i_starved_pmos", "i_logic", "i_charge",
-     "share_switch_charge"],
-)
+@pytest.mark.parametrize("name", ["i_charge_600", "i_ramp_300", "leak_m3_600", "share_x_300", "ref_x_switch_300",
+                                  "ref_m1_source_600", "v_clr_300"])
 def test_missing_figure_fails(name):
-    text = "".join(line + "\n" for line in log().splitlines() if not line.startswith(f"{name} ="))
+    text = "".join(line + "\n" for line in log().splitlines() if f" {name} =" not in f" {line}")
     with pytest.raises(RuntimeError, match=f"printed no {name}"):
-        leakage.record(DECK, text, leakage.CONFIG)
+        leakage.record(text)
 
 
-@pytest.mark.parametrize("name", ["i_pmos", "i_full_pmos", "i_starved_nmos"])
-def test_garbled_figure_fails(name):
+@pytest.mark.parametrize("garbled", ["40.0pA", "40.0.1", "forty"])
+def test_garbled_figure_fails(garbled):
     with pytest.raises(ValueError):
-        leakage.record(DECK, log().replace(f"{name} = {REFERENCE[name]}", f"{name} = {REFERENCE[name]}nA"), leakage.CONFIG)
+        leakage.record(log(ref_x_switch_600=garbled))
 
 
-@pytest.mark.parametrize("node", ["xt5.s3", "xc", "xe", "k0b", "kd2", "kr"])
-def test_missing_state_fails(node):
-    volts = released()
-    del volts[node]
-    with pytest.raises(RuntimeError, match=f"no state for {node}"):
-        leakage.record(DECK, log(volts), leakage.CONFIG)
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_figure_that_is_not_finite_fails(value):
+    with pytest.raises(RuntimeError, match="not a finite number"):
+        leakage.record(log(leak_x_300=value))
 
 
-def test_garbled_or_undecided_state_fails():
-    with pytest.raises(ValueError):
-        leakage.record(DECK, log().replace("state: q3 0", "state: q3 0.0.1"), leakage.CONFIG)
-    with pytest.raises(ValueError):
-        leakage.record(DECK, log().replace("state: kd1 0", "state: kd1 0V"), leakage.CONFIG)
-    with pytest.raises(RuntimeError, match="between the rails"):
-        leakage.record(DECK, log(released() | {"rel": 0.6}), leakage.CONFIG)
-    with pytest.raises(RuntimeError, match="between the rails"):
-        leakage.record(DECK, log(released() | {"kd1": 0.6}), leakage.CONFIG)
+def test_factor_of_two_disagrees():
+    assert not leakage.agrees(10.0, 20.0) and not leakage.agrees(20.0, 10.0)
+    assert not leakage.agrees(-10.0, -20.0) and not leakage.agrees(2.3, 4.6)
+    assert leakage.agrees(10.0, 10.9) and not leakage.agrees(10.0, 11.1)
+    assert not leakage.agrees(math.nan, 1.0)
 
 
-def test_logic_current_of_zero_fails():
-    with pytest.raises(RuntimeError, match="i_logic = 0"):
-        leakage.record(DECK, log(i_logic=0.0), leakage.CONFIG)
+def test_floor_covers_figures_under_a_picoampere():
+    assert leakage.agrees(0.3, 0.6) and leakage.agrees(0.0, 0.9) and not leakage.agrees(0.0, 1.1)
 
 
-def test_more_devices_off_in_series_than_references_fails():
-    kind = leakage.Kind("two-input, one reference", ("i_nmos",), "i_pmos", False)
-    gate = leakage.Gate("g", kind, ("a", "b"), "y")
-    with pytest.raises(RuntimeError, match="2 devices off in series"):
-        leakage.leakage(gate, {"a": False, "b": False, "y": True}, REFERENCE)
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+def test_record_and_run_fail_where_op_and_hand_sum_are_a_factor_of_two_apart(scale, tmp_path):
+    changed = {"leak_m4_600": -20.0 * scale, "share_m4_600": -20.0 * scale / (10 * I_CHARGE)}
+    text, disagreements = leakage.record(log(**changed))
+    assert disagreements == ["m4 with x at 0.6 V"]
+    assert "hand sum: disagrees on m4 with x at 0.6 V" in text and text.endswith("study leakage: missed\n")
+    path = tmp_path / "leakage.txt"
+    with pytest.raises(RuntimeError, match="disagrees with the op on m4 with x at 0.6 V"):
+        leakage.run(log(**changed), path)
+    assert path.read_text() == text
+
+
+@pytest.mark.parametrize("changed", [{"v_clr_600": 1.2}, {"v_good_300": 0.0}])
+def test_supervisor_that_is_not_released_fails(changed):
+    with pytest.raises(RuntimeError, match="not released"):
+        leakage.record(log(**changed))
+
+
+def test_copy_without_current_fails():
+    with pytest.raises(RuntimeError, match="carries no current"):
+        leakage.record(log(i_charge_300=0.0))
+
+
+def test_deck_prints_every_figure_the_hand_sum_reads():
+    references = [f"{node}_{name}" for node in leakage.NODES for name, _ in leakage.devices(node)]
+    assert re.search(r"^\s*foreach figure (.*)$", DECK, re.MULTILINE)[1].split() == references
+    assert re.search(r"^\s*foreach level (.*)$", DECK, re.MULTILINE)[1].split() == [str(level) for level in leakage.LEVELS]
+    assert set(re.search(r"^\s*foreach node (vdd .*)$", DECK, re.MULTILINE)[1].split()) == set(leakage.STATE)
+
+
+def test_deck_reads_each_node_from_the_units_on_it():
+    """Each drain and source figure names the copy unit whose terminal is on that node."""
+    units = {}
+    for line in next(part for part in PARTS if part.name == "sv_copy").spice().splitlines():
+        words = line.split()
+        if words[:1] and words[0].startswith("X") and words[1] != "vdd":
+            units[words[0].lower()] = {"drain": "x" if words[1] == "y" else words[1], "source": words[3]}
+    assert "".join(name[-1] for name in units).upper() == leakage.UNITS
+    probes = re.findall(r"^\s*let ref_(\w+)_(drain|source) = .*@n\.xstack\.(\w+)\.", DECK, re.MULTILINE)
+    assert len(probes) == 9
+    for node, terminal, unit in probes:
+        assert units[unit][terminal] == node, (node, terminal, unit)
+    chain = re.findall(r"^\s*let (?:top|c\d|bottom) = @n\.xdut\.xcopy\.(\w+)\.", DECK, re.MULTILINE)
+    assert chain == list(units)
+
+
+def test_device_figure_without_its_label_is_missing():
+    text = log().replace("device: ref_x_switch_300 =", "ref_x_switch_300 =")
+    with pytest.raises(RuntimeError, match="printed no ref_x_switch_300"):
+        leakage.record(text)
+
+
+def test_deck_prints_no_more_figures_than_the_summary_lists():
+    plain = re.findall(r'^\s*echo "\w+?(_\{\$node\})?_\$level = ', DECK, re.MULTILINE)
+    assert len(plain) == 4
+    assert sum(len(leakage.NODES) if per_node else 1 for per_node in plain) * len(leakage.LEVELS) <= 30

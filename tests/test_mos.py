@@ -5,7 +5,7 @@ import pytest
 from crisp_rail.primitives.mirror import SIZES as MIRRORS
 from crisp_rail.primitives.mirror import Mirror
 from crisp_rail.primitives.mos_row import SIZES as ROWS
-from crisp_rail.primitives.mos_row import MosDevice, MosRow, dummy_for, nmos, pmos
+from crisp_rail.primitives.mos_row import MosDevice, MosRow, dummy_for, hv_nmos, nmos, pmos
 
 MIRROR = dict(name="m", model="sg13_lv_nmos", ratios=(1, 4), w=2.0, l=1.0, pattern="DBBABBD")
 
@@ -18,6 +18,7 @@ def mirror(**changes):
     "changes, field, words",
     [
         (dict(model="nokit_nmos"), "model", "unknown"),
+        (dict(model="sg13_hv_nmos"), "model", "unknown"),
         (dict(ratios=(1,)), "ratios", "an input and"),
         (dict(ratios=(1, 0), pattern="DAD"), "ratios", "at least 1"),
         (dict(ratios=(1, 2.0)), "ratios", "whole numbers"),
@@ -116,3 +117,45 @@ def test_switch_keeps_its_middle_net_inside():
     switch = next(r for r in ROWS if r.name == "mos_row_switch")
     assert "mid" not in switch.ports
     assert ".subckt mos_row_switch d g s vss" in switch.spice()
+
+
+# thick-oxide rows
+
+
+def test_hv_row_netlist():
+    switch = next(r for r in ROWS if r.name == "mos_row_hv_switch")
+    text = switch.spice()
+    assert "* sg13_hv row DTD" in text and "sg13_lv" not in text
+    assert " d g s vss sg13_hv_nmos w=0.3u l=0.45u ng=1" in text
+    assert text.count("sg13_hv_nmos") == 3
+
+
+@pytest.mark.parametrize(
+    "w, l, field, words",
+    [
+        (0.3, 0.445, "l", "below 0.45 um .*nmosHV_minL"),
+        (0.295, 0.45, "w", "below 0.3 um .*nmosHV_minW"),
+        (10.005, 0.45, "w", "above 10 um .*nmosHV_maxW"),
+    ],
+)
+def test_hv_device_rejects(w, l, field, words):
+    with pytest.raises(ValueError, match=words) as error:
+        hv_nmos("T", w, l, "d", "g", "s")
+    assert f"MosDevice.{field} = " in str(error.value)
+
+
+def test_each_model_passes_at_its_own_minimum():
+    hv_nmos("T", 0.3, 0.45, "d", "g", "s")
+    nmos("T", 0.15, 0.13, "d", "g", "s")
+
+
+def test_unknown_model_rejected():
+    with pytest.raises(ValueError, match="MosDevice.model = 'nokit': unknown"):
+        MosDevice("A", "nokit", 1.0, 1.0, "d", "g", "s")
+
+
+def test_mixed_oxide_row_rejected():
+    thick = hv_nmos("T", 0.3, 0.45, "d", "g", "vss")
+    thin = nmos("N", 0.3, 0.45, "d", "g", "vss")
+    with pytest.raises(ValueError, match="MosRow.pattern = 'DTND'.*do not share a row.*TGO.b"):
+        MosRow("r", (thick, thin), "DTND", ("d", "g", "vss"))

@@ -108,24 +108,50 @@ def test_ramp_without_good_is_void(tmp_path):
 
 # delay
 
+# The delay deck steps up to 20 us while nothing moves, and the stand-in's count and switches have no
+# edges of their own to shorten it, so its delays come out within one step.
+STEP_US = 20
+
+
 def test_delay_hand_values(tmp_path):
-    t_release, t_count = figures(run("delay", tramp="100u"), "t_release", "t_count")
-    # good at 87.5 us
-    assert t_release == pytest.approx(1987.5, abs=2)
-    assert t_count == pytest.approx(2.0, abs=2e-3)
+    log = run("delay", tramp="100u")
+    t_release, t_delay, vdd_good = figures(log, "t_release", "t_delay", "vdd_good")
+    # good at 87.5 us and 1.05 V
+    assert t_release == pytest.approx(1987.5, abs=STEP_US)
+    assert t_delay == pytest.approx(2.0, abs=STEP_US * 1e-3)
+    assert vdd_good == pytest.approx(1.05, abs=2e-3)
+    # each dip below 1.0 V asserted and released 2 ms after good rises again, 2 ms less 0.5 us after vdd is back
+    assert figures(log, "dip_asserted1", "dip_asserted2") == [1, 1]
+    assert figures(log, "dip_release1", "dip_release2") == [pytest.approx(1999.5, abs=STEP_US)] * 2
+
+
+# The 1.1 V dip is above the stand-in's thresholds, so it asserts nothing and is not scored; a
+# missing release after it used to read -1000.
+def test_delay_dip_above_the_thresholds_not_scored():
+    log = run("delay", tramp="100u")
+    assert figures(log, "dip_asserted3", "dip_release3") == [0, 1000]
+    assert studies.figure(log, "t_release") == pytest.approx(1987.5, abs=STEP_US)
+
+
+# Asserted below 1.15 V, the same dip is scored. good stays high through it, so the stand-in keeps
+# its count and releases as vdd passes 1.15 V again, 0.04 us before vdd is back at 1.2 V.
+def test_delay_dip_above_the_thresholds_scored_where_it_asserts(tmp_path):
+    log = run("delay", variant(tmp_path, (ASSERT, ".model assert sw vt=-1.15")), "100u")
+    assert studies.figure(log, "dip_asserted3") == 1
+    assert figures(log, "dip_release3", "t_release") == [pytest.approx(-0.04, abs=0.02)] * 2
 
 
 def test_delay_power_up_alone():
     log = run("delay", tramp="100u", dips="0")
-    t_release, t_count = figures(log, "t_release", "t_count")
-    assert t_release == pytest.approx(1987.5, abs=2)
-    assert t_count == pytest.approx(2.0, abs=2e-3)
-    assert "release_dip1" not in log
+    t_release, t_delay = figures(log, "t_release", "t_delay")
+    assert t_release == pytest.approx(1987.5, abs=STEP_US)
+    assert t_delay == pytest.approx(2.0, abs=STEP_US * 1e-3)
+    assert "dip_release1" not in log
 
 
 def test_delay_release_never_comes(tmp_path):
     log = run("delay", variant(tmp_path, NEVER), "100u")
-    assert figures(log, "t_release", "t_count") == [-1000, -1000]
+    assert figures(log, "t_release", "t_delay") == [-1000, -1000]
 
 
 def test_delay_dip_not_asserting(tmp_path):
@@ -139,17 +165,17 @@ def test_delay_count_kept_through_a_dip(tmp_path):
     # as vdd passes 1.05 V, 0.5 us before vdd is back at 1.2 V.
     edits = ("Sclear count vss one sense", "Sclear count vss vss vdd"), (".model clear sw vt=0.5", ".model clear sw vt=-0.8")
     log = run("delay", variant(tmp_path, *edits), "100u")
-    assert figures(log, "release_dip1", "t_release") == [pytest.approx(8.1215e-3, abs=0.5e-6), -1000]
+    assert figures(log, "dip_release1", "t_release") == [pytest.approx(-0.5, abs=0.5), pytest.approx(-0.5, abs=0.5)]
 
 
-# A pulse on the set switch releases early, 5 us after vdd is back from the first dip (8.122 ms) or
-# 3 us after it is back from the second (16.624 ms).
-@pytest.mark.parametrize("start, early", [("8.127m", 5), ("16.627m", 3)], ids=["first_dip", "second_dip"])
+# A pulse on the set switch releases early, 5 us after vdd is back from the first dip (6.122 ms) or
+# 3 us after it is back from the second (12.624 ms).
+@pytest.mark.parametrize("start, early", [("6.127m", 5), ("12.627m", 3)], ids=["first_dip", "second_dip"])
 def test_delay_early_release_after_a_dip(tmp_path, start, early):
     config = variant(tmp_path, added("Searly relb vss early vss done", f"Vearly early vss pulse(0 2 {start} 1n 1n 2u)"))
-    t_release, t_count = figures(run("delay", config, "100u"), "t_release", "t_count")
+    t_release, t_delay = figures(run("delay", config, "100u"), "t_release", "t_delay")
     assert t_release == pytest.approx(early, abs=0.1)
-    assert t_count == pytest.approx(2.0, abs=2e-3)
+    assert t_delay == pytest.approx(2.0, abs=STEP_US * 1e-3)
 
 
 def test_delay_without_good_is_void(tmp_path):
@@ -199,11 +225,11 @@ def test_current_release_near_the_start_of_the_window(tmp_path, start, idd):
     assert studies.figure(run("current", released_at(tmp_path, start)), "idd") == pytest.approx(idd, abs=0.01)
 
 
-# released at 2.0008 ms, so the window needs tw of 2.0508 ms
-@pytest.mark.parametrize("tw, idd", [("2.0505m", 1000), ("2.0511m", 2)], ids=["past_the_end", "inside"])
-def test_current_release_near_the_end_of_the_run(tw, idd):
-    log = run("current", tw=tw)
-    assert studies.figure(log, "release") == pytest.approx(2.0008e-3, abs=0.05e-6)
+# released by a pulse at 2 ms, so the window needs tw of 2.05 ms
+@pytest.mark.parametrize("tw, idd", [("2.0495m", 1000), ("2.0505m", 2)], ids=["past_the_end", "inside"])
+def test_current_release_near_the_end_of_the_run(tmp_path, tw, idd):
+    log = run("current", released_at(tmp_path, "2m"), tw=tw)
+    assert studies.figure(log, "release") == pytest.approx(2e-3, abs=0.1e-6)
     assert studies.figure(log, "idd") == pytest.approx(idd, abs=0.01)
 
 

@@ -11,7 +11,7 @@ Crail vdd 0 50p
 Xdut vdd 0 rst_n supervisor
 Cload rst_n 0 100f
 
-* as in the counting decks: the timer runs here, and with the default the time step stalled
+* charges down to 3 fC; with the default the time step stalled here under the counted timer
 .option chgtol=3e-15
 .control
 save all @n.xdut.xmptat.xm2a.nsg13_lv_pmos[ids] @n.xdut.xmptat.xm3b.nsg13_lv_pmos[ids] @n.xdut.xmptat.xm6c.nsg13_lv_pmos[ids] @n.xdut.xmptat.xm4e.nsg13_lv_pmos[ids] @n.xdut.xmptat.xm5f.nsg13_lv_pmos[ids] @n.xdut.xmptat.xm7g.nsg13_lv_pmos[ids] @n.xdut.xmctat.xm6a.nsg13_lv_pmos[ids] @n.xdut.xmctat.xm2b.nsg13_lv_pmos[ids] @n.xdut.xmctat.xm3c.nsg13_lv_pmos[ids] @n.xdut.xmbias.xm4e.nsg13_lv_nmos[ids]

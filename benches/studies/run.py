@@ -61,13 +61,6 @@ STUDIES = {
         Study("emitter_ratio_1to1", "R6", "signoff/supervisor.toml", "threshold", (("tt", 27), ("ss", -40)), "vth_fall", "outside 0.95 1.05", patch="tests/faults/emitter_ratio_1to1.patch"),
         Study("startup_leg", "R6", "signoff/studies.toml", "startup_leg", (("tt", 27), ("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125)), "start_share", "below 1", prefix="leg:"),
         Study("startup_leg_1to1", "R6", "signoff/studies.toml", "startup_leg", (("tt", 27), ("ss", -40)), "i_core", "below 40", prefix="leg:", patch="tests/faults/emitter_ratio_1to1.patch"),
-        Study("timer_delay_tt", "S3", "signoff/timer.toml", "delay", (("tt", 27),), "t_release", "above 10", prefix="t_count", at="tramp=1u dips=0"),
-        Study("timer_delay_ff", "S4", "signoff/timer.toml", "delay", (("ff", -40),), "t_count", "above 1.93", prefix="release_", at="tramp=1u dips=0"),
-        Study("timer_current", "C5", "signoff/timer.toml", "current", (("ff", 125), ("ff", -40), ("tt", 27), ("ss", -40)), "idd", "below 3", prefix="release"),
-        Study("timer_ramp_power_up", "C2", "signoff/timer.toml", "ramp", (("ss", -40), ("ff", 125)), "held_margin", "above 0", prefix="up_", at="tramp=1u"),
-        Study("timer_ramp_slow", "S1", "signoff/timer.toml", "ramp", (("tt", 27),), "held_margin", "above 0", prefix="margin_", at="tramp=10m"),
-        Study("timer_ramp_slow_cold", "S1", "signoff/timer.toml", "ramp", (("ss", -40),), "held_margin", "above 0", prefix="margin_", at="tramp=10m"),
-        Study("timer_ramp_100u", "S2", "signoff/timer.toml", "ramp", (("tt", 27),), "held_margin", "above 0", prefix="margin_", at="tramp=100u"),
         Study("release_fall", "S1", "signoff/studies.toml", "release_fall", (("tt", 27),), "held_margin", "above 0", prefix="release", at="tramp=10m"),
     )
 }

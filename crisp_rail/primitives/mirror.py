@@ -26,7 +26,7 @@ class Mirror:
 
     def __post_init__(self):
         validate.name(self, "name", self.name)
-        validate.choice(self, "model", self.model, tuple(RAILS))
+        validate.choice(self, "model", self.model, ("sg13_lv_nmos", "sg13_lv_pmos"))
         validate.typed(self, "ratios", self.ratios, tuple)
         if len(self.ratios) < 2 or len(self.ratios) > len(BRANCH_LETTERS):
             validate.fail(self, "ratios", self.ratios, f"an input and 1 to {len(BRANCH_LETTERS) - 1} outputs")

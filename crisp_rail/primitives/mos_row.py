@@ -1,4 +1,4 @@
-"""sg13_lv devices side by side in one row, with dummies, routed by net name, inside tap rings."""
+"""sg13_lv or sg13_hv devices side by side in one row, with dummies, routed by net name, inside tap rings."""
 
 from __future__ import annotations
 
@@ -6,11 +6,13 @@ from dataclasses import dataclass
 
 from .. import validate
 from ..spice import Instance, Subckt
-from ..tech import kit_length, snap
+from ..tech import kit_length, snap, tech
 from .guard_ring import GuardRing
 
-MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
-RAILS = {"sg13_lv_nmos": "vss", "sg13_lv_pmos": "vdd"}
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV"}
+RAILS = {"sg13_lv_nmos": "vss", "sg13_lv_pmos": "vdd", "sg13_hv_nmos": "vss"}
+LIMITS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "nmos", "sg13_hv_nmos": "nmosHV"}
+THICK_OXIDE = ("sg13_hv_nmos",)
 DUMMY = "D"
 
 UNIT_SPACE = 0.40
@@ -41,10 +43,14 @@ class MosDevice:
         if len(self.letter) != 1 or not self.letter.isalpha() or self.letter == DUMMY:
             validate.fail(self, "letter", self.letter, f"one letter other than {DUMMY}, which marks a dummy")
         validate.choice(self, "model", self.model, tuple(MODELS))
-        validate.length(self, "w", self.w, kit_length("nmos_minW"), "the kit's minimum W")
-        validate.length(self, "l", self.l, kit_length("nmos_minL"), "the kit's minimum L")
-        if self.w > kit_length("nmos_maxW") or self.l > kit_length("nmos_maxL"):
-            validate.fail(self, "w", (self.w, self.l), "above the kit's maximum W or L")
+        prefix = LIMITS[self.model]
+        for field, size in (("w", "W"), ("l", "L")):
+            value = getattr(self, field)
+            rule = f"{prefix}_min{size}"
+            validate.length(self, field, value, kit_length(rule), f"the kit's minimum {size} of {self.model}, {rule}")
+            rule = f"{prefix}_max{size}"
+            if value > kit_length(rule) + 1e-9:
+                validate.fail(self, field, value, f"above {kit_length(rule):g} um (the kit's maximum {size} of {self.model}, {rule})")
         for field in ("drain", "gate", "source"):
             validate.name(self, field, getattr(self, field))
 
@@ -70,6 +76,12 @@ def check_row(owner, devices: tuple[MosDevice, ...], pattern: str) -> None:
     by_letter = {d.letter: d for d in devices}
     models = [by_letter[c].model if c != DUMMY else None for c in pattern]
     kinds = [m for m in models if m]
+    thick = {m in THICK_OXIDE for m in kinds}
+    if len(thick) > 1:
+        validate.fail(owner, "pattern", pattern, (
+            "thick-oxide (sg13_hv) and thin-oxide (sg13_lv) units do not share a row, whose ThickGateOx "
+            "would have to clear thin-oxide Activ, gates and NWell (TGO.b, TGO.d, NW.d1)"
+        ))
     if "sg13_lv_pmos" in kinds and "sg13_lv_nmos" in kinds:
         first = models.index("sg13_lv_pmos")
         run = [m for m in models[first:] if m]
@@ -146,6 +158,12 @@ def draw_row(layout, name: str, devices: tuple[MosDevice, ...], pattern: str, po
         canvas.contacts(centre - 0.08, top - half - 0.08, centre + 0.08, top - half + 0.08)
         unit["gate_pad"] = (centre, top - half)
 
+    # one ThickGateOx over a thick-oxide row, gate pads included
+    if any(u["device"].model in THICK_OXIDE for u in units):
+        oxide = microns(canvas.cell.bbox_per_layer(canvas.index("ThickGateOx")))
+        pad_bottom = min(u["gate_pad"][1] for u in units) - GATE_PAD / 2
+        canvas.rect("ThickGateOx", oxide[0], min(oxide[1], snap(pad_bottom - tech().rule("TGO_c"))), oxide[2], oxide[3])
+
     # tracks: drain and source nets above, gate nets below, rails excluded from the gate side
     order = []
     for unit in units:
@@ -172,8 +190,8 @@ def draw_row(layout, name: str, devices: tuple[MosDevice, ...], pattern: str, po
     top_y = max(above.values()) + TRACK_PITCH
     bottom_y = min(list(below.values()) + [gate_level]) - TRACK_PITCH
     rings = []
-    pmos_units = [u for u in units if u["device"].model == "sg13_lv_pmos"]
-    nmos_units = [u for u in units if u["device"].model == "sg13_lv_nmos"]
+    pmos_units = [u for u in units if u["device"].bulk == "vdd"]
+    nmos_units = [u for u in units if u["device"].bulk == "vss"]
     width = 1.0
     if pmos_units and nmos_units:
         px0 = pmos_units[0]["strips"][0][0] - RING_GAP
@@ -271,7 +289,8 @@ class MosRow:
             validate.fail(self, "ports", self.ports, f"distinct nets of the row ({' '.join(sorted(nets))}), rails included")
 
     def spice(self) -> str:
-        return row_netlist(self.name, self.ports, self.devices, self.pattern, f"sg13_lv row {self.pattern}")
+        oxide = "sg13_hv" if any(d.model in THICK_OXIDE for d in self.devices) else "sg13_lv"
+        return row_netlist(self.name, self.ports, self.devices, self.pattern, f"{oxide} row {self.pattern}")
 
     def draw(self, layout):
         return draw_row(layout, self.name, self.devices, self.pattern, self.ports)
@@ -283,6 +302,10 @@ def nmos(letter, w, l, drain, gate, source):
 
 def pmos(letter, w, l, drain, gate, source):
     return MosDevice(letter, "sg13_lv_pmos", w, l, drain, gate, source)
+
+
+def hv_nmos(letter, w, l, drain, gate, source):
+    return MosDevice(letter, "sg13_hv_nmos", w, l, drain, gate, source)
 
 
 SIZES = (
@@ -304,4 +327,12 @@ SIZES = (
         "DNDDPD",
         ("a", "y", "vdd", "vss"),
     ),
+    MosRow("mos_row_hv_switch", (hv_nmos("T", 0.3, 0.45, "d", "g", "s"),), "DTD", ("d", "g", "s", "vss")),
+    MosRow(
+        "mos_row_hv_stack",
+        (hv_nmos("T", 0.3, 0.45, "d", "g", "mid"), hv_nmos("U", 0.3, 0.45, "mid", "g", "s")),
+        "DTUD",
+        ("d", "g", "s", "vss"),
+    ),
+    MosRow("mos_row_hv_wide", (hv_nmos("W", 1.0, 0.45, "d", "g", "s"),), "DWWD", ("d", "g", "s", "vss")),
 )

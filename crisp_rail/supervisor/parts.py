@@ -4,7 +4,7 @@ from ..primitives import HbtPair
 from ..primitives.cap_array import CapArray
 from ..primitives.divider import Divider
 from ..primitives.mirror import Mirror
-from ..primitives.mos_row import MosRow, nmos, pmos
+from ..primitives.mos_row import MosRow, hv_nmos, nmos, pmos
 
 UNIT_L = 80.0
 
@@ -51,12 +51,26 @@ MIRROR_CTAT = Mirror("sv_mirror_ctat", "sg13_lv_pmos", (2, 8, 8, 2), w=4.0, l=10
 MIRROR_REPLICA = Mirror("sv_mirror_replica", "sg13_lv_pmos", (2, 2), w=1.0, l=10.0, pattern=row((2, 2)))
 MIRROR_BIAS = Mirror("sv_mirror_bias", "sg13_lv_nmos", (4, 8, 1, 4, 2), w=0.5, l=4.0, pattern=row((4, 8, 1, 4, 2)))
 MIRROR_LOOP = Mirror("sv_mirror_loop", "sg13_lv_nmos", (1, 1), w=0.5, l=10.0, pattern="DABD")
-# timer bias, away from the core's gates: an NMOS 4:1:1 copy, then a PMOS 1:2:1:1 source for x, the
-# comparator's tail and the limited gates' NMOS bias
-MIRROR_TIMER_N = Mirror("sv_mirror_timer_n", "sg13_lv_nmos", (4, 1, 1), w=0.5, l=4.0, pattern=row((4, 1, 1)))
-MIRROR_TIMER_P = Mirror("sv_mirror_timer_p", "sg13_lv_pmos", (1, 2, 1, 1), w=1.0, l=4.0, pattern=row((1, 2, 1, 1)))
+# bias away from the core's gates: an NMOS 4:1 copy, then a PMOS 1:1:1 source for the ramp comparator's
+# tail and the limited gates' NMOS bias
+MIRROR_TIMER_N = Mirror("sv_mirror_timer_n", "sg13_lv_nmos", (4, 1), w=0.5, l=4.0, pattern=row((4, 1)))
+MIRROR_TIMER_P = Mirror("sv_mirror_timer_p", "sg13_lv_pmos", (1, 1, 1), w=1.0, l=4.0, pattern=row((1, 1, 1)))
+# The ramp's current: a five-high stack of narrow PMOS units, three on the PTAT gate and two on the
+# CTAT gate. In weak inversion a stack carries the harmonic sum of its units' currents, so this one
+# carries about a fortieth of tref with a mix of the two that is flat from -40 C to 125 C, and
+# every unit sees a gate set by the core's loops rather than by a diode of ours. Narrow units keep
+# the junction leakage of the stack's diffusions small at 125 C.
+COPY_GATES = "pcpcp"
+COPY = MosRow(
+    "sv_copy",
+    tuple(
+        pmos(letter, 1.0, 7.0, f"m{k + 1}" if k < 4 else "y", "gp" if gate == "p" else "gc", f"m{k}" if k else "vdd")
+        for k, (letter, gate) in enumerate(zip("ABCEF", COPY_GATES))
+    ),
+    "DABCEFD",
+    ("gp", "gc", "y", "vdd"),
+)
 # the limited gates' own bias, so that their switching kicks neither the core's gates nor the timer's
-DIODE_P = MosRow("sv_diode_p", (pmos("P", 1.0, 4.0, "a", "a", "vdd"),), "P", ("a", "vdd"))
 DIODE_N = MosRow("sv_diode_n", (nmos("N", 0.5, 4.0, "a", "a", "vss"),), "N", ("a", "vss"))
 MIRROR_LOAD = Mirror("sv_mirror_load", "sg13_lv_pmos", (1, 1), w=2.0, l=4.0, pattern="DABD")
 
@@ -104,14 +118,6 @@ def nor2(a: str, b: str, y: str, tag: str) -> tuple[tuple[str, str, str, str], .
     return (("p", f"p{tag}", a, "vdd"), ("p", y, b, f"p{tag}"), ("n", y, a, "vss"), ("n", y, b, "vss"))
 
 
-# Toggle stage: an edge-triggered D flip-flop of six NAND gates with d = qb, so that it needs one clock
-# phase only; it toggles on the rising edge of ck and is cleared (q low) while clrb is low.
-TOGGLE = logic(
-    "sv_toggle",
-    nand(("s4", "s2"), "s1", "1") + nand(("s1", "ck", "clrb"), "s2", "2") + nand(("s2", "ck", "s4"), "s3", "3")
-    + nand(("s3", "qb", "clrb"), "s4", "4") + nand(("s2", "qb"), "q", "5") + nand(("q", "s3", "clrb"), "qb", "6"),
-    ("ck", "clrb", "q", "qb", "vdd", "vss"),
-)
 NOR = logic("sv_nor", nor2("a", "b", "y", "1"), ("a", "b", "y", "vdd", "vss"))
 NAND_LOGIC = logic("sv_nand_logic", nand(("a", "b"), "y", "1"), ("a", "b", "y", "vdd", "vss"))
 INVERTER_LOGIC = logic("sv_inverter_logic", (("p", "y", "a", "vdd"), ("n", "y", "a", "vss")), ("a", "y", "vdd", "vss"))
@@ -138,11 +144,14 @@ OSC_COMP = MosRow(
 # Without bias (the core off) the limited side is open, so each sits where a rising supply leaves it
 # harmlessly. Pull-down limited by the NMOS bias nbl, with a long pull-up for inputs that stop short
 # of vdd:
-READER_TIMER = MosRow(
-    "sv_reader_timer",
-    (nmos("B", 1.0, 4.0, "y", "bias", "m"), nmos("N", 0.15, 0.13, "m", "a", "vss"), pmos("P", 0.15, 10.0, "y", "a", "vdd")),
+# The ramp comparator's output stops near vref plus a PMOS VGS, 0.65 V at ff, 125 C, so its reader has
+# two current-source sides, two units of nbl down against one unit of tn up, and a threshold near an
+# NMOS VGS.
+READER_RAMP = MosRow(
+    "sv_reader_ramp",
+    (nmos("B", 1.0, 4.0, "y", "bias", "m"), nmos("N", 0.15, 0.13, "m", "a", "vss"), pmos("P", 1.0, 4.0, "y", "pbias", "vdd")),
     "BNP",
-    ("a", "y", "bias", "vdd", "vss"),
+    ("a", "y", "bias", "pbias", "vdd", "vss"),
 )
 READER_LOCK = MosRow(
     "sv_reader_lock",
@@ -156,13 +165,7 @@ INVERTER_LIMN = MosRow(
     "BNP",
     ("a", "y", "bias", "vdd", "vss"),
 )
-# pull-up limited by the PMOS bias pbl
-INVERTER_LIMP = MosRow(
-    "sv_inverter_limp",
-    (nmos("N", *LOGIC_N, "y", "a", "vss"), pmos("B", 1.0, 4.0, "y", "bias", "m"), pmos("P", *LOGIC_P, "m", "a", "vdd")),
-    "NBP",
-    ("a", "y", "bias", "vdd", "vss"),
-)
+# pull-up limited by a PMOS bias unit
 NOR_LIMP = MosRow(
     "sv_nor_limp",
     (nmos("A", *LOGIC_N, "y", "a", "vss"), nmos("C", *LOGIC_N, "y", "b", "vss"), pmos("B", 1.0, 4.0, "y", "bias", "m"),
@@ -170,8 +173,8 @@ NOR_LIMP = MosRow(
     "ACBPQ",
     ("a", "b", "y", "bias", "vdd", "vss"),
 )
-SWITCH_CHARGE = MosRow("sv_switch_charge", (pmos("P", 0.15, 0.3, "d", "g", "s"),), "DPD", ("d", "g", "s", "vdd"))
-SWITCH_DISCHARGE = switch("sv_switch_discharge", 0.15, 0.13, 2)
+# thick-oxide, so that it leaks little at ff, 125 C
+SWITCH_RAMP = MosRow("sv_switch_ramp", (hv_nmos("T", 0.3, 0.45, "d", "g", "s"),), "T", ("d", "g", "s", "vss"))
 SWITCH_LONG = switch("sv_switch_long", 0.15, 10.0, 2)
 SWITCH_START = switch("sv_switch_start", 0.15, 10.0, 4)
 SWITCH_TAP = switch("sv_switch_tap", 1.0, 0.13, 1)
@@ -185,17 +188,18 @@ DIVIDER = Divider("sv_divider", (29, 39, 4), w=0.5, l=UNIT_L, pattern=spread({"A
 
 C_LOOP = CapArray("sv_cap_loop", 9.0, 4, 4)
 C_READY = CapArray("sv_cap_ready", 9.0, 1, 1)
-C_TIMER = CapArray("sv_cap_timer", 9.0, 4, 5)
+C_TIMER = CapArray("sv_cap_timer", 28.0, 2, 5)
+C_GUARD = CapArray("sv_cap_guard", 9.0, 4, 4)
 C_CLEAR = CapArray("sv_cap_clear", 9.0, 1, 1)
 C_HOLD = CapArray("sv_cap_hold", 5.0, 1, 1)
 C_BIAS = CapArray("sv_cap_bias", 9.0, 1, 1)
 
 PARTS = (
     HBT_CORE, HBT_CTAT, HBT_REPLICA,
-    MIRROR_PTAT, MIRROR_CTAT, MIRROR_REPLICA, MIRROR_BIAS, MIRROR_LOOP, MIRROR_LOAD, MIRROR_TIMER_N, MIRROR_TIMER_P, DIODE_P, DIODE_N,
+    MIRROR_PTAT, MIRROR_CTAT, MIRROR_REPLICA, MIRROR_BIAS, MIRROR_LOOP, MIRROR_LOAD, MIRROR_TIMER_N, MIRROR_TIMER_P, DIODE_N,
     PAIR, STAGE, PULLUP, INVERTER, STARVED, SWITCH_LONG, SWITCH_START, SWITCH_TAP,
     R1, R2, R3, RX, RZ, DIVIDER, C_LOOP, C_READY,
-    TOGGLE, NOR, NAND_LOGIC, INVERTER_LOGIC, OUTPUT, OSC_COMP, SWITCH_CHARGE, SWITCH_DISCHARGE,
-    READER_TIMER, READER_LOCK, INVERTER_LIMN, INVERTER_LIMP, NOR_LIMP,
-    C_TIMER, C_CLEAR, C_HOLD, C_BIAS,
+    NOR, NAND_LOGIC, INVERTER_LOGIC, OUTPUT, OSC_COMP, COPY, SWITCH_RAMP,
+    READER_RAMP, READER_LOCK, INVERTER_LIMN, NOR_LIMP,
+    C_TIMER, C_GUARD, C_CLEAR, C_HOLD, C_BIAS,
 )

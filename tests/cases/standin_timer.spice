@@ -1,4 +1,4 @@
-* Stand-in supervisor with a 2 ms count, for the ramp, delay and current benches
+* Stand-in supervisor with a 2 ms delay, for the ramp, delay and current benches
 
 .subckt supervisor vdd vss rst_n
 
@@ -40,7 +40,11 @@ Sassert rel vss vss vdd assert
 * rst_n is driven from vss, so that its load draws nothing through vdd
 Brst rst_n vss v = v(vdd) * (v(rel) > 0.5)
 
-* vref, which the ramp deck holds while it finds its operating point
+* vref and the ramp's nodes, which the ramp deck holds while it finds its operating point
 Rvref1 vdd vref 1g
 Rvref2 vref vss 1g
+Rclr clr vss 1g
+Rhold hold vss 1g
+Rholdb holdb vss 1g
+Rx x vss 1g
 .ends supervisor

@@ -14,7 +14,7 @@ may_fail = ["t_fall", "t_assert", "v_assert"]
 [[bench]]
 name = "delay"
 deck = "benches/delay.sp"
-may_fail = ["r0", "t_up", "g0", "a1", "r1", "a2", "r2"]
+may_fail = ["t_low", "r0", "t_up", "g0", "a", "r", "vdd_good"]
 
 [[bench]]
 name = "current"

@@ -10,7 +10,7 @@ subcircuit, a GDS drawn with the kit's SG13_dev PCells inside KLayout, and a LEF
 | `HbtPair` | npn13G2 | `hbt_pair_1x8` (3x3), `hbt_pair_1x8_dummy` (5x5 with a dummy ring), `hbt_pair_2x16` (3x6) |
 | `GuardRing` | ptap1, ntap1 rings of Activ, Cont and Metal1 | `ring_ptap_small`, `ring_ntap_medium`, `ring_ptap_large`, each around one sg13_lv device |
 | `Mirror` | sg13_lv_nmos, sg13_lv_pmos | `mirror_n_1to1`, `mirror_p_1to4`, `mirror_n_1to1to2_cascode` (stacked-L) |
-| `MosRow` | sg13_lv_nmos, sg13_lv_pmos | `mos_row_pair`, `mos_row_switch`, `mos_row_inverter` |
+| `MosRow` | sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos | `mos_row_pair`, `mos_row_switch`, `mos_row_inverter`, and thick-oxide `mos_row_hv_switch` (0.3/0.45 um), `mos_row_hv_stack` (two high), `mos_row_hv_wide` (two 1.0/0.45 um units) |
 | `Divider` | rppd | `divider_2tap`, `divider_4tap`, `divider_8tap` |
 | `CapArray` | cap_cmim | `cap_array_1x1`, `cap_array_2x2`, `cap_array_4x4` |
 
@@ -21,7 +21,7 @@ linear gradient).
 
 The supervisor exists on the schematic, `netlists/supervisor.spice`, built only from primitives
 listed in `crisp_rail/supervisor/parts.py`: the analog core (reference, CTAT bias, bias lockout,
-divider and comparator, in `doc/analog_core.rst`) and the release timer and output stage (in
+divider and comparator, in `doc/analog_core.rst`) and the release ramp and output stage (in
 `doc/timer.rst`). The fast assertion path and the layout are not built yet. The specification is
 `signoff/supervisor.limits.toml`, and every open item stands in `signoff/pending`.
 
@@ -33,9 +33,7 @@ divider and comparator, in `doc/analog_core.rst`) and the release timer and outp
 `make views` builds the views alone, `make check-layout` runs the two layout checks, and
 `make commit-views` copies the library's LEF and SPICE views into `views/`, where signoff compares
 them with a fresh build. `make studies` reruns the design-review studies of the supervisor and
-rewrites their records in `doc/studies`. `make timer` runs the timer's `ramp`, `delay` and `current`
-benches at a few corners with `signoff sim` on `signoff/timer.toml`; each count of the release delay
-costs about a quarter of an hour on one core, so these run outside `make` and CI.
+rewrites their records in `doc/studies`.
 
 ## Tools
 
