@@ -106,8 +106,8 @@ Reset is the state that a rising supply produces by itself. ``hold`` is coupled 
 ``sv_cap_guard`` and ``clr`` by ``sv_cap_clear`` (0.12 pF), so both rise with the supply however
 ``good`` starts, and ``holdb`` carries 38 fF to ``vss``. ``good`` and ``ready`` each carry 38 fF to
 ``vss``, and ``clr`` holds the latch clear until the guard ends. A fall of ``good`` raises ``hold`` at
-full strength; ``clr`` follows within about a microsecond, asserts ``rst_n``, clears the latch and
-empties ``x``, so each brown-out restarts the full delay.
+full strength, and ``clr`` follows through the hold's reader. It asserts ``rst_n``, clears the latch
+and empties ``x``, so each brown-out restarts the full delay.
 
 The reference takes 15 us to 25 us after a 1 us power-up to settle, so the ``ramp`` bench's power-up
 runs to 50 us after vdd reaches 1.2 V and then asks for ``good`` and ``ready`` high and ``rst_n`` low.
@@ -115,7 +115,92 @@ runs to 50 us after vdd reaches 1.2 V and then asks for ``good`` and ``ready`` h
 Results
 -------
 
-RESULTS_PLACEHOLDER
+Every figure below is from the signoff run of this netlist in CI (``signoff run
+signoff/supervisor.toml`` on the schematic), read from the logs of its runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst value
+     - Limit
+     - Notes
+   * - ``supply_current``
+     - 2.47 uA at ff, 125 C
+     - at most 3 uA
+     - 1.91 uA at ss, -40 C
+   * - ``reset_held``, 10 ms
+     - 5.43 mV at ff, 125 C
+     - at least 0 mV
+     - 7.95 mV at ss, -40 C
+   * - ``reset_held_mc``, 10 ms
+     - 5.31 mV at ff, 125 C
+     - at least 0 mV
+     - one sample at ss, -40 C stalled (below)
+   * - ``reset_held``, 1 us and 100 us falls
+     - -704 mV and -67.9 mV at ss, -40 C
+     - at least 0 mV
+     - missed until the fast assertion path exists; every power-up half holds reset
+   * - ``release_delay``
+     - ``t_release`` 1379 us at ff, 27 C on the 10 ms ramp
+     - at least 10 us
+     - every release after every assertion; the 1.1 V dip asserts nowhere and is not scored
+   * - ``release_delay_mc``
+     - 1373 us at ff, 125 C
+     - at least 10 us
+     - one sample at ff, 125 C stalled (below)
+   * - ``release_delay_timed_mc``
+     - ``t_delay`` 2.83 ms at ff, 125 C
+     - at least 2.0 ms
+     - ``vdd_good`` 1.017 V to 1.075 V over the samples
+   * - ``release_delay_dips``
+     - 3710 us at tt, 27 C
+     - at least 10 us
+     - each dip to 0.7 V of 20 us, 100 us and 300 us released a full delay after the rail returns
+
+``t_delay`` on the 1 us power-up is 3.71 ms at tt, 27 C, 2.76 ms at ff, 27 C, 2.96 ms at ff, -40 C,
+2.90 ms at ff, 125 C and 5.23 ms at ss, -40 C, so the fast corner runs at 0.75 to 0.80 of tt.
+
+Two runs gave no value, both with ngspice's time step stalled at Q1 of the core: the 10 ms fall of
+``reset_held_mc`` at ss, -40 C, sample 25, where the comparator decides at 1.008 V (its second stage
+``o2`` slewing), and the 10 ms power-up of ``release_delay_mc`` at ff, 125 C, sample 36, at the
+release. Both are listed in ``signoff/pending`` and go to the stall tracing of the lean netlist.
+
+Simulation cost
+---------------
+
+Each deck runs on one thread. The figures are the wall time of each run in the CI run above, with
+eight runs sharing eight cores, so they are core-seconds under load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - Core-seconds a run (median)
+   * - ``threshold``
+     - 169, and 18 more for the faults
+     - 30 to 33
+   * - ``ramp``, 1 us / 100 us / 10 ms
+     - 169 / 9 / 169
+     - 30 / 34 / 68
+   * - ``delay`` with the locked dips, 1 us / 100 us / 10 ms
+     - 27, and 27 more for ``delay_cap_open``
+     - 80 / 80 / 95
+   * - ``delay``, 10 ms power-up alone (``release_delay_mc``)
+     - 80
+     - 40
+   * - ``delay`` with the three 0.7 V dips
+     - 4
+     - 82
+   * - ``current``
+     - 9
+     - 28
+
+The supervisor's spec check took 3661 s on eight cores, about 29,000 core-seconds, against the
+9,600 that the CI budget allows; the ``ramp`` bench's 10 ms runs alone take 11,200. The device count
+(376 rppd segments among 638 nonlinear devices) and the time points that the core's start-up and
+decisions need set the cost, and the lean netlist is the remedy.
 
 The counted timer
 -----------------

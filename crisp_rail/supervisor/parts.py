@@ -88,7 +88,6 @@ PULLUP = MosRow(
     ("d", "g", "vdd"),
 )
 # unmatched, so no dummies
-INVERTER = MosRow("sv_inverter", (nmos("N", 0.5, 0.13, "y", "a", "vss"), pmos("P", 1.0, 0.13, "y", "a", "vdd")), "NP", ("a", "y", "vdd", "vss"))
 STARVED = MosRow("sv_inverter_starved", (nmos("N", 0.15, 4.0, "y", "a", "vss"), pmos("P", 0.15, 4.0, "y", "a", "vdd")), "NP", ("a", "y", "vdd", "vss"))
 # timer and output logic: short NMOS and longer PMOS, which leak least at ff, 125 C
 LOGIC_N = (0.15, 0.13)
@@ -140,10 +139,9 @@ OSC_COMP = MosRow(
 # Readers of slow nodes. A bias unit next to the output limits one side, so that the gate's crowbar
 # current never exceeds that unit whatever the input's slope; the other side switches at full strength.
 # Next to the rail instead, the node between it and the switch would dump its charge onto the output
-# as the switch turns on, which ended the one-shot's pulse early in a probe.
+# as the switch turns on, which cut a pulse short in a probe of the counted timer.
 # Without bias (the core off) the limited side is open, so each sits where a rising supply leaves it
-# harmlessly. Pull-down limited by the NMOS bias nbl, with a long pull-up for inputs that stop short
-# of vdd:
+# harmlessly.
 # The ramp comparator's output stops near vref plus a PMOS VGS, 0.65 V at ff, 125 C, so its reader has
 # two current-source sides, two units of nbl down against one unit of tn up, and a threshold near an
 # NMOS VGS.
@@ -197,7 +195,7 @@ C_BIAS = CapArray("sv_cap_bias", 9.0, 1, 1)
 PARTS = (
     HBT_CORE, HBT_CTAT, HBT_REPLICA,
     MIRROR_PTAT, MIRROR_CTAT, MIRROR_REPLICA, MIRROR_BIAS, MIRROR_LOOP, MIRROR_LOAD, MIRROR_TIMER_N, MIRROR_TIMER_P, DIODE_N,
-    PAIR, STAGE, PULLUP, INVERTER, STARVED, SWITCH_LONG, SWITCH_START, SWITCH_TAP,
+    PAIR, STAGE, PULLUP, STARVED, SWITCH_LONG, SWITCH_START, SWITCH_TAP,
     R1, R2, R3, RX, RZ, DIVIDER, C_LOOP, C_READY,
     NOR, NAND_LOGIC, INVERTER_LOGIC, OUTPUT, OSC_COMP, COPY, SWITCH_RAMP,
     READER_RAMP, READER_LOCK, INVERTER_LIMN, NOR_LIMP,
