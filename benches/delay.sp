@@ -17,7 +17,7 @@ Delay: reset held after vdd reaches {vdd} on power-up in {tramp} and after dips,
 .param tw=6m
 .param t1={tramp + tw}
 .param l1={dips == 2 ? 0.7 : 0.9}
-.param w1={dips == 2 ? 20u : 20u}
+.param w1=20u
 .param e1=1u
 .param b1={t1 + 2 * e1 + w1}
 .param t2={b1 + tw}

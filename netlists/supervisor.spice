@@ -57,7 +57,7 @@ Xinv3 goodb good vdd vss sv_inverter_logic
 Xcgood good vss vss sv_cap_hold
 
 * guard: hold rises at once when good falls and falls at one nbl unit when good rises, so the clear
-* lasts about 25 us on the restored rail, long enough for the ramp switch to empty x. hold is coupled
+* lasts 20 us to 55 us on the restored rail, long enough for the ramp switch to empty x. hold is coupled
 * to vdd and holdb held at vss, so a rising supply starts in the clear state.
 Xguard good hold nbl vdd vss sv_inverter_limn
 Xchold hold vdd vss sv_cap_guard

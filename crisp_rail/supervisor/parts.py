@@ -57,7 +57,7 @@ MIRROR_TIMER_N = Mirror("sv_mirror_timer_n", "sg13_lv_nmos", (4, 1), w=0.5, l=4.
 MIRROR_TIMER_P = Mirror("sv_mirror_timer_p", "sg13_lv_pmos", (1, 1, 1), w=1.0, l=4.0, pattern=row((1, 1, 1)))
 # The ramp's current: a five-high stack of narrow PMOS units, three on the PTAT gate and two on the
 # CTAT gate. In weak inversion a stack carries the harmonic sum of its units' currents, so this one
-# carries about a fortieth of tref with a mix of the two that is flat from -40 C to 125 C, and
+# carries about a thirty-fifth of tref with a mix of the two that is flat from -40 C to 125 C, and
 # every unit sees a gate set by the core's loops rather than by a diode of ours. Narrow units keep
 # the junction leakage of the stack's diffusions small at 125 C.
 COPY_GATES = "pcpcp"
