@@ -184,6 +184,54 @@ NOR_LIMP = MosRow(
     "ACBPQ",
     ("a", "b", "y", "bias", "vdd", "vss"),
 )
+# Fast assertion path. Every PMOS of the held rows has its NWell on the held node that the row's
+# "vdd" port joins, so that no junction to the falling rail drains it.
+#
+# h follows vdd up through a source of one tn unit and down through one hb unit, about 2 mV/us on
+# its 7.9 pF, so the slow detector sees a fall as a drop of vdd below h. Its four-high stack on gp
+# carries a quarter of the unit on the rail side; the NMOS mirror turns it into a pull-down on f2
+# against that unit, and f2 low lets h drive f.
+FAST_HELD = MosRow(
+    "sv_fast_held",
+    (pmos("B", 0.3, 10.0, "hm", "hb", "vdd"), pmos("H", 0.15, 10.0, "hb", "hb", "vdd"),
+     pmos("P", 1.0, 10.0, "m1", "gp", "vdd"), pmos("Q", 1.0, 10.0, "m2", "gp", "m1"),
+     pmos("R", 1.0, 10.0, "m3", "gp", "m2"), pmos("S", 1.0, 10.0, "f1", "gp", "m3"),
+     pmos("F", 0.5, 0.5, "f", "f2", "vdd")),
+    "BHPQRSF",
+    ("hm", "hb", "gp", "f1", "f2", "f", "vdd"),
+)
+FAST_SOURCE = MosRow(
+    "sv_fast_source",
+    (pmos("A", 1.0, 4.0, "hm", "tn", "vdd"), pmos("U", 1.0, 10.0, "f2", "gp", "vdd")),
+    "AU",
+    ("tn", "gp", "hm", "f2", "vdd"),
+)
+# The fast detector's own held node hf follows vdd up at one wide unit and down as fast as the drop
+# turns on its wide device, so it sits near the troughs of a ripple, while a fall faster than about
+# 0.1 V/us leaves it behind and the narrow device pulls f up against one nbl unit.
+FAST_SENSE = MosRow(
+    "sv_fast_sense",
+    (pmos("W", 4.0, 2.0, "rail", "gp", "vdd"), pmos("N", 0.4, 2.0, "f", "gp", "vdd")),
+    "WN",
+    ("rail", "gp", "f", "vdd"),
+)
+FAST_SINK = MosRow(
+    "sv_fast_sink",
+    (nmos("A", 0.15, 10.0, "hb", "nbl", "m1"), nmos("B", 0.15, 10.0, "m1", "nbl", "m2"),
+     nmos("C", 0.15, 10.0, "m2", "nbl", "m3"), nmos("E", 0.15, 10.0, "m3", "nbl", "vss"),
+     nmos("G", 0.15, 0.13, "f1", "f1", "vss"), nmos("M", 0.15, 0.13, "f2", "f1", "vss"),
+     nmos("K", 0.5, 4.0, "f", "nbl", "vss")),
+    "ABCEGMK",
+    ("hb", "f1", "f2", "f", "nbl", "vss"),
+)
+# f pulls the guard's reader output and rst_n low at once
+FAST_CLEAR = MosRow(
+    "sv_fast_clear",
+    (nmos("A", 0.3, 0.13, "y", "g", "vss"), nmos("B", 0.3, 0.13, "z", "g", "vss")),
+    "AB",
+    ("y", "z", "g", "vss"),
+)
+
 # thick-oxide, so that it leaks little at ff, 125 C
 SWITCH_RAMP = MosRow("sv_switch_ramp", (hv_nmos("T", 0.3, 0.45, "d", "g", "s"),), "T", ("d", "g", "s", "vss"))
 SWITCH_LONG = switch("sv_switch_long", 0.15, 10.0, 2)
@@ -221,4 +269,5 @@ PARTS = (
     NOR, NAND_LOGIC, INVERTER_LOGIC, OUTPUT, OSC_COMP, COPY, SWITCH_RAMP,
     READER_RAMP, READER_LOCK, INVERTER_LIMN, NOR_LIMP,
     C_TIMER, C_GUARD, C_CLEAR, C_HOLD, C_BIAS, C_DECIDE,
+    FAST_HELD, FAST_SOURCE, FAST_SENSE, FAST_SINK, FAST_CLEAR,
 )
