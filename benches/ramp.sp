@@ -1,7 +1,7 @@
 Ramp: reset held from 0.3 V up to this part's own falling threshold, on a power-up and a fall in {tramp}
 * Three transients of one sample, joined by alterparam and reset:
-*  1. from a released operating point at {vdd}, down to 1.1 V in 1 us, then to 0.9 V at 1.75 mV/us and
-*     fast to 0.3 V, as in the threshold bench, stopped once good has fallen: vth is where good first falls;
+*  1. from a released operating point at 1.1 V, down to 0.9 V at 1.75 mV/us and fast to 0.3 V, as
+*     in the threshold bench, stopped once good has fallen: vth is where good first falls;
 *  2. power-up from 0 V, after 1 us, to {vdd} in {tramp}, held 50 us, since the reference settles 15 us to 25 us
 *     after a 1 us power-up;
 *  3. from a released operating point at {vdd}, held 1 us, then down towards 0 V in {tramp}, stopped
@@ -12,7 +12,7 @@ Ramp: reset held from 0.3 V up to this part's own falling threshold, on a power-
 * margin_up reads 1000 when reset is held through the whole power-up. held_margin reads -1000 when
 * the power-up ends with rst_n released or with good or ready low, when the fall does not start
 * released, or when the part has no falling threshold (good low at the start of the first transient,
-* or never falling in it); vth then prints the bound of the sweep, {vdd} or 0.3 V.
+* or never falling in it); vth then prints {vdd} or 0.3 V.
 * The released point holds the latch set, the clear low, x charged and vref at 0.6 V while the operating
 * point is found; all then go free. Without vref held the solver has landed the bias loops at ss, -40 C
 * on a slow transient point (vref 0.93 V, ready low) that a transient leaves within about 50 us.
@@ -22,7 +22,7 @@ Ramp: reset held from 0.3 V up to this part's own falling threshold, on a power-
 .param vf={tramp >= 1m ? 1.08 : vdd}
 .param vtop={mode == 2 ? vf : vdd}
 .param tr={mode == 2 ? tramp * vf / vdd : tramp}
-.param v0={mode == 1 ? 0 : vtop}
+.param v0={mode == 1 ? 0 : (mode == 0 ? 1.1 : vtop)}
 .param on={mode > 0 ? 1 : 0}
 .param up={mode == 1 ? 1 : 0}
 .param thr={mode == 0 ? 1 : 0}
@@ -39,7 +39,7 @@ Vramp vdd n1 pwl(0 {on * v0} 1u {on * v0}
 + {1u + 0.45 * tr} {on * vtop * (up ? 0.45 : 0.55)} {1u + 0.5 * tr} {on * vtop * (up ? 0.5 : 0.5)} {1u + 0.55 * tr} {on * vtop * (up ? 0.55 : 0.45)} {1u + 0.6 * tr} {on * vtop * (up ? 0.6 : 0.4)}
 + {1u + 0.65 * tr} {on * vtop * (up ? 0.65 : 0.35)} {1u + 0.7 * tr} {on * vtop * (up ? 0.7 : 0.3)} {1u + 0.75 * tr} {on * vtop * (up ? 0.75 : 0.25)} {1u + 0.8 * tr} {on * vtop * (up ? 0.8 : 0.2)}
 + {1u + 0.85 * tr} {on * vtop * (up ? 0.85 : 0.15)} {1u + 0.9 * tr} {on * vtop * (up ? 0.9 : 0.1)} {1u + 0.95 * tr} {on * vtop * (up ? 0.95 : 0.05)} {1u + 1 * tr} {on * vtop * (up ? 1 : 0)})
-Vthr n1 0 pwl(0 {thr * vdd} 1u {thr * vdd} 2u {thr * 1.1} 116.3u {thr * 0.9} 126.3u {thr * 0.3})
+Vthr n1 0 pwl(0 {thr * 1.1} 1u {thr * 1.1} 115.3u {thr * 0.9} 125.3u {thr * 0.3})
 * the threshold transient's stop watches good only after the first microsecond, so that a part whose
 * good starts low still runs its sweep
 Vgate gate 0 pwl(0 0 1u 0 1.01u 1)
@@ -71,10 +71,10 @@ set tstop3_s = $&tstop3
 alterparam mode = 0
 reset
 stop when v(fell) > 1.0
-tran 0.1u 126.3u 0 1u
+tran 0.1u 125.3u 0 1u
 delete all
 let n = length(time) - 1
-if time[n] < 126.2u
+if time[n] < 125.2u
   if v(fell)[n] < 1.0
     let tlast = time[n]
     echo "ramp: the threshold transient stopped at $&tlast s"
@@ -89,7 +89,7 @@ if good_start > 0.5 * top
   let vth = 0.3
   let t_fall = 1
   meas tran t_fall when v(xdut.good)=half fall=1 td=1u
-  if t_fall < 126.3u
+  if t_fall < 125.3u
     meas tran vth find v(vdd) at=$&t_fall
     let found = 1
   end

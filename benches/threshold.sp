@@ -1,12 +1,12 @@
 Threshold: falling and rising brown-out thresholds, read where good switches
 * Two transients of one sample, joined by alterparam and reset:
-*  1. from a released operating point at {vdd}, down to 1.1 V in 1 us and through the window to 0.9 V
-*     at 1.75 mV/us, stopped once good has fallen: vth_fall is vdd where good first falls through half
+*  1. from a released operating point at 1.1 V down through the window to 0.9 V at 1.75 mV/us,
+*     stopped once good has fallen: vth_fall is vdd where good first falls through half
 *     of vdd, or 0.3 V where it does not fall;
 *  2. from the operating point at 0.9 V, where good is low, up through the window to 1.1 V at
 *     1.75 mV/us and to {vdd} in 1 us, held 5 us, stopped once good has risen: vth_rise is vdd where
-*     good rises through half of vdd, or {vdd} where it does not rise.
-* A part whose good is low at the released point reads {vdd} as its falling threshold, and one whose
+*     good rises through half of vdd, or 1.1 V where it does not rise.
+* A part whose good is low at the released point reads 1.1 V as its falling threshold, and one whose
 * good is high at 0.9 V reads 0.9 V as its rising one. Each fails the rows.
 * The operating points hold the latch, the clear, x and vref at 0.6 V while they are found; all then go
 * free. Without vref held the solver has landed the bias loops at ss, -40 C on a slow transient point
@@ -15,10 +15,11 @@ Threshold: falling and rising brown-out thresholds, read where good switches
 .param mode=0
 .param fall={mode == 0 ? 1 : 0}
 .param rise={mode == 1 ? 1 : 0}
-.param v0={mode == 0 ? vdd : 0.9}
+.param v0={mode == 0 ? 1.1 : 0.9}
 
-* two sources in series, each zero outside its own transient
-Vfall vdd n1 pwl(0 {fall * vdd} 1u {fall * vdd} 2u {fall * 1.1} 116.3u {fall * 0.9})
+* Two sources in series, each zero outside its own transient. The fall starts at 1.1 V, since a
+* step from {vdd} would fire the fast assertion path and cost the run its clear and the ramp's discharge.
+Vfall vdd n1 pwl(0 {fall * 1.1} 1u {fall * 1.1} 115.3u {fall * 0.9})
 Vrise n1 0 pwl(0 {rise * 0.9} 1u {rise * 0.9} 115.3u {rise * 1.1} 116.3u {rise * vdd} 121.3u {rise * vdd})
 * the stops watch good only after the first microsecond, so that a part whose good starts on the
 * wrong side still runs its sweep
@@ -36,10 +37,10 @@ Cload rst_n 0 100f
 alterparam mode = 0
 reset
 stop when v(fell) > 1.0
-tran 10n 116.3u 0 0.5u
+tran 10n 115.3u 0 0.5u
 delete all
 let n = length(time) - 1
-if time[n] < 116.2u
+if time[n] < 115.2u
   if v(fell)[n] < 1.0
     let tlast = time[n]
     echo "threshold: the falling transient stopped at $&tlast s"
@@ -54,7 +55,7 @@ if good_held > 0.5 * top
   let t_fall = 1
   let half = 0.5 * v(vdd)
   meas tran t_fall when v(xdut.good)=half fall=1 td=1u
-  if t_fall < 116.3u
+  if t_fall < 115.3u
     meas tran vth_fall find v(vdd) at=$&t_fall
   end
 end

@@ -68,26 +68,25 @@ Xcgood good vss vss sv_cap_hold
 * guard: hold rises at once when good falls and falls at one nbl unit when good rises, so the clear
 * lasts 20 us to 55 us on the restored rail, long enough for the ramp switch to empty x. hold is coupled
 * to vdd and holdb held at vss, so a rising supply starts in the clear state.
-Xgin goodb f gin vdd vss sv_nor
+Xgin goodb f g gin vdd vss sv_nor3
 Xguard gin hold nbl vdd vss sv_inverter_limn
 Xchold hold vdd vss sv_cap_guard
 Xgsense hold holdb nbl vdd vss sv_reader_lock
 Xcholdb holdb vss vss sv_cap_hold
 Xclr holdb clr nbl vdd vss sv_inverter_limn
-Xfclear holdb rst_n f vss sv_fast_clear
+Xfclear holdb rst_n f g vss sv_fast_clear
 Xcclr clr vdd vss sv_cap_clear
 
-* fast assertion path: f rises when vdd falls about 50 mV below h, its slow average, or when a
-* fast fall leaves hf behind; f then clears through the guard and pulls rst_n low at once
+* fast assertion path: g rises when vdd falls about 50 mV below h, its slow average, and f when a
+* fast fall leaves hf behind; each clears through the guard, and f also pulls rst_n low at once
 Xfsource tn gp hm f2 vdd sv_fast_source
-Xfheld hm hb gp f1 f2 f h sv_fast_held
-Xfsink hb f1 f2 f nbl vss sv_fast_sink
-Xch1 h vss vss sv_cap_guard
-Xch2 h vss vss sv_cap_guard
-Xch3 h vss vss sv_cap_guard
-Xch4 h vss vss sv_cap_guard
+Xfheld hm hb gp f1 f2 g h sv_fast_held
+Xfsink hb f1 f2 f g nbl vss sv_fast_sink
+Xch h vss vss sv_cap_timer
 Xfsense vdd gp f hf sv_fast_sense
 Xchf hf vss vss sv_cap_guard
+* g rises slowly on a slow fall, so it carries drawn capacitance, as the decision nodes do
+Xcg g vss vss sv_cap_decide
 
 * ramp bias: vref/(4 R3) copied away from the core's gates
 Xmtn tref tn vss sv_mirror_timer_n

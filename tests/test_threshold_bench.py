@@ -20,7 +20,7 @@ def test_hand_values():
 def test_good_high_only_below_the_threshold_reads_the_top(tmp_path):
     # the emitter-ratio fault's shape: not good at 1.2 V, good below 1.0 V, so good already at 0.9 V
     config = variant(tmp_path, ("Sgood vdd good vdd vss threshold", "Sgood vdd good vss vdd threshold"), (MODEL, ".model threshold sw vt=-1.0 vh=0"))
-    assert thresholds(config) == (pytest.approx(1.2), pytest.approx(-300, abs=1e-3))
+    assert thresholds(config) == (pytest.approx(1.1), pytest.approx(-200, abs=1e-3))
 
 
 def test_good_that_never_falls_reads_the_bottom(tmp_path):

@@ -131,6 +131,11 @@ def nor2(a: str, b: str, y: str, tag: str) -> tuple[tuple[str, str, str, str], .
 
 
 NOR = logic("sv_nor", nor2("a", "b", "y", "1"), ("a", "b", "y", "vdd", "vss"))
+NOR3 = logic(
+    "sv_nor3",
+    (("p", "p1", "a", "vdd"), ("p", "p2", "b", "p1"), ("p", "y", "c", "p2"), ("n", "y", "a", "vss"), ("n", "y", "b", "vss"), ("n", "y", "c", "vss")),
+    ("a", "b", "c", "y", "vdd", "vss"),
+)
 NAND_LOGIC = logic("sv_nand_logic", nand(("a", "b"), "y", "1"), ("a", "b", "y", "vdd", "vss"))
 INVERTER_LOGIC = logic("sv_inverter_logic", (("p", "y", "a", "vdd"), ("n", "y", "a", "vss")), ("a", "y", "vdd", "vss"))
 # rst_n driver for 100 fF: low while clr is high or the latch is clear
@@ -190,15 +195,15 @@ NOR_LIMP = MosRow(
 # h follows vdd up through a source of one tn unit and down through one hb unit, about 2 mV/us on
 # its 7.9 pF, so the slow detector sees a fall as a drop of vdd below h. Its four-high stack on gp
 # carries a quarter of the unit on the rail side; the NMOS mirror turns it into a pull-down on f2
-# against that unit, and f2 low lets h drive f.
+# against that unit, and f2 low lets h drive g.
 FAST_HELD = MosRow(
     "sv_fast_held",
-    (pmos("B", 0.3, 10.0, "hm", "hb", "vdd"), pmos("H", 0.15, 10.0, "hb", "hb", "vdd"),
+    (pmos("B", 2.0, 10.0, "hm", "hb", "vdd"), pmos("H", 1.0, 10.0, "hb", "hb", "vdd"),
      pmos("P", 1.0, 10.0, "m1", "gp", "vdd"), pmos("Q", 1.0, 10.0, "m2", "gp", "m1"),
      pmos("R", 1.0, 10.0, "m3", "gp", "m2"), pmos("S", 1.0, 10.0, "f1", "gp", "m3"),
-     pmos("F", 0.5, 0.5, "f", "f2", "vdd")),
+     pmos("F", 0.5, 0.5, "g", "f2", "vdd")),
     "BHPQRSF",
-    ("hm", "hb", "gp", "f1", "f2", "f", "vdd"),
+    ("hm", "hb", "gp", "f1", "f2", "g", "vdd"),
 )
 FAST_SOURCE = MosRow(
     "sv_fast_source",
@@ -217,19 +222,19 @@ FAST_SENSE = MosRow(
 )
 FAST_SINK = MosRow(
     "sv_fast_sink",
-    (nmos("A", 0.15, 10.0, "hb", "nbl", "m1"), nmos("B", 0.15, 10.0, "m1", "nbl", "m2"),
-     nmos("C", 0.15, 10.0, "m2", "nbl", "m3"), nmos("E", 0.15, 10.0, "m3", "nbl", "vss"),
+    (nmos("A", 0.5, 10.0, "hb", "nbl", "m1"), nmos("B", 0.5, 10.0, "m1", "nbl", "m2"),
+     nmos("C", 0.5, 10.0, "m2", "nbl", "m3"), nmos("E", 0.5, 10.0, "m3", "nbl", "vss"),
      nmos("G", 0.15, 0.13, "f1", "f1", "vss"), nmos("M", 0.15, 0.13, "f2", "f1", "vss"),
-     nmos("K", 0.5, 4.0, "f", "nbl", "vss")),
-    "ABCEGMK",
-    ("hb", "f1", "f2", "f", "nbl", "vss"),
+     nmos("K", 0.5, 4.0, "f", "nbl", "vss"), nmos("L", 0.15, 10.0, "g", "nbl", "vss")),
+    "ABCEGMKL",
+    ("hb", "f1", "f2", "f", "g", "nbl", "vss"),
 )
-# f pulls the guard's reader output and rst_n low at once
+# Either detector pulls the guard's reader output low at once, and the fast one rst_n too.
 FAST_CLEAR = MosRow(
     "sv_fast_clear",
-    (nmos("A", 0.3, 0.13, "y", "g", "vss"), nmos("B", 0.3, 0.13, "z", "g", "vss")),
-    "AB",
-    ("y", "z", "g", "vss"),
+    (nmos("A", 0.3, 0.13, "y", "f", "vss"), nmos("B", 0.3, 0.13, "z", "f", "vss"), nmos("C", 0.3, 0.13, "y", "g", "vss")),
+    "ABC",
+    ("y", "z", "f", "g", "vss"),
 )
 
 # thick-oxide, so that it leaks little at ff, 125 C
@@ -269,5 +274,5 @@ PARTS = (
     NOR, NAND_LOGIC, INVERTER_LOGIC, OUTPUT, OSC_COMP, COPY, SWITCH_RAMP,
     READER_RAMP, READER_LOCK, INVERTER_LIMN, NOR_LIMP,
     C_TIMER, C_GUARD, C_CLEAR, C_HOLD, C_BIAS, C_DECIDE,
-    FAST_HELD, FAST_SOURCE, FAST_SENSE, FAST_SINK, FAST_CLEAR,
+    FAST_HELD, FAST_SOURCE, FAST_SENSE, FAST_SINK, FAST_CLEAR, NOR3,
 )
