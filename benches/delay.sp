@@ -6,7 +6,8 @@ Delay: reset held after vdd reaches {vdd} on power-up in {tramp} and after dips,
 *  k. from a released operating point at {vdd}, held 1 us, dip k with edges of e_k and a flat bottom
 *     of w_k at l_k, then {vdd} until release, or for tw.
 *  dips = 0: none, for the mismatch rows;
-*  dips = 1: 0.9 V for 20 us and 0.7 V for 500 us with 1 us edges, then 1.1 V for 50 us with 0.1 us edges;
+*  dips = 1: 0.9 V for 20 us and 0.7 V for 500 us with 1 us edges, then 1.1 V for 50 us with 0.1 us edges,
+*     then 0.9 V for 2 us with 1 us edges, too short for the comparator, which the fast assertion path must catch;
 *  dips = 2: 0.7 V for 20 us, 100 us and 300 us with 1 us edges.
 * Each transient stops once rst_n is released after vdd is back at {vdd}.
 * A release is rst_n rising through 0.3 vdd with vdd above 0.3 V, and an assertion rst_n falling through it.
@@ -29,8 +30,8 @@ Delay: reset held after vdd reaches {vdd} on power-up in {tramp} and after dips,
 .param tup={(vdd - vs) / vdd * tramp}
 .param dip={mode > 0 ? 1 : 0}
 .param rel0={dip}
-.param lk={mode == 1 ? (dips == 2 ? 0.7 : 0.9) : (mode == 2 ? 0.7 : (dips == 2 ? 0.7 : 1.1))}
-.param wk={mode == 1 ? 20u : (mode == 2 ? (dips == 2 ? 100u : 500u) : (dips == 2 ? 300u : 50u))}
+.param lk={mode == 1 ? (dips == 2 ? 0.7 : 0.9) : (mode == 2 ? 0.7 : (mode == 3 ? (dips == 2 ? 0.7 : 1.1) : 0.9))}
+.param wk={mode == 1 ? 20u : (mode == 2 ? (dips == 2 ? 100u : 500u) : (mode == 3 ? (dips == 2 ? 300u : 50u) : 2u))}
 .param ek={mode == 3 ? (dips == 2 ? 1u : 0.1u) : 1u}
 .param bk={1u + 2 * ek + wk}
 .param tend={up ? tup + tw : bk + tw}
@@ -115,8 +116,14 @@ set t_delay_s = $&t_delay
 set vdd_good_s = $&vdd_good
 set missing_s = $&missing
 
+* Compare with eq. ngspice prints PPerror for an if it cannot parse (==) and runs on without its
+* body, and the run is not voided.
+set dip_list = ( 1 2 3 )
+if dips_s eq 1
+  set dip_list = ( 1 2 3 4 )
+end
 if dips_s > 0
-  foreach k_s 1 2 3
+  foreach k_s $dip_list
     alterparam mode = $k_s
     reset
     stop when v(back) > 0.6

@@ -148,7 +148,10 @@ Where a cover does not exist yet, the last column names the build step, as numbe
        A fast path that cleared only the latch would leave the last stage high, and the latch would set again before vdd was back at 1.2 V.
      - blocker
      - The fast path's clear will enter the guard beside ``good``, so it clears the latch and empties ``x`` together, and holds until ``good``, ``ready`` and a guard of at least 10 us are back (D1).
-     - The guard exists (``hold``, ``clr``); the fast path and the ``delay`` bench's two short dips come in build step 5.
+     - The guard exists (``hold``, ``clr``).
+       The ``delay`` bench's fourth dip (``dips = 1``) takes vdd to 0.9 V for 2 us with 1 us edges, and reset must assert within it and release a full delay after the rail returns.
+       On the stand-in it asserts and releases 2 ms after ``good`` rises again, and a stand-in whose assertion sees vdd through 10 us misses it and reads -1000.
+       The fast path comes in build step 5.
    * - C2. ``ready`` is not low at the bottom of a 1 us power-up
      - On the analog core ``ready`` sat at 56% to 68% of vdd with vdd at 0.3 V on a 1 us power-up, and ``good`` reached vdd at ff, 125 C.
      - blocker
@@ -163,7 +166,8 @@ Where a cover does not exist yet, the last column names the build step, as numbe
      - With a drop of 80 mV and a 10 us average the fast path misses falls slower than about 8 mV/us, and the comparator lags about 20 mV on a 150 us fall.
      - major
      - A capacitor across the divider's top segment or a longer average, and our own rows at 150 us and 300 us.
-     - Build step 5.
+     - The fall-time study (``make study-fall-time``) runs the ``ramp`` bench on falls of 1 us, 3 us, 10 us, 30 us, 100 us, 150 us, 300 us, 1 ms, 3 ms and 10 ms at tt, 27 C and ss, -40 C, and is met where ``held_margin`` is at least 0 mV on every fall.
+       It has been run only on the stand-in at tt, 27 C, where every fall is met, and the fast path comes in build step 5.
    * - C5. The counter's leakage at ff, 125 C
      - The analog core already draws 2.07 uA at ff, 125 C, and library-sized gates in eight flip-flops could add 0.6 uA to 0.9 uA.
      - major

@@ -124,9 +124,25 @@ def test_delay_hand_values(tmp_path):
     assert t_delay == pytest.approx(2.0, abs=STEP_US * 1e-3)
     # the stand-in's good jumps within one step of 1.4 us (17 mV of vdd), and half of it is read halfway
     assert vdd_good == pytest.approx(1.05, abs=0.01)
-    # each dip below 1.0 V asserted and released 2 ms after good rises again, 2 ms less 0.5 us after vdd is back
+    # the first two dips asserted and released 2 ms after good rises again, 2 ms less 0.5 us after vdd is back
     assert figures(log, "dip_asserted1", "dip_asserted2") == [1, 1]
     assert figures(log, "dip_release1", "dip_release2") == [pytest.approx(1999.5, abs=STEP_US)] * 2
+
+
+# The 2 us dip to 0.9 V asserts as vdd falls through 1.05 V. good rises again at 1.05 V on the way
+# back, 0.5 us before vdd is back at 1.2 V, and the release follows 2 ms later.
+def test_delay_short_dip_hand_value():
+    log = run("delay", tramp="100u")
+    assert studies.figure(log, "dip_asserted4") == 1
+    assert studies.figure(log, "dip_release4") == pytest.approx(1999.5, abs=STEP_US)
+    assert studies.figure(log, "t_release") == pytest.approx(1987.5, abs=STEP_US)
+
+
+def test_delay_long_dips():
+    log = run("delay", tramp="1u", dips="2")
+    assert figures(log, "dip_asserted1", "dip_asserted2", "dip_asserted3") == [1, 1, 1]
+    assert figures(log, "dip_release1", "dip_release2", "dip_release3") == [pytest.approx(1999.5, abs=STEP_US)] * 3
+    assert "dip_release4" not in log
 
 
 # The 1.1 V dip is above the stand-in's thresholds, so it asserts nothing and is not scored; a
@@ -171,6 +187,23 @@ def test_delay_release_never_comes(tmp_path):
 def test_delay_dip_not_asserting(tmp_path):
     # asserted below 0.8 V
     log = run("delay", variant(tmp_path, (ASSERT, ".model assert sw vt=-0.8")), "100u")
+    assert studies.figure(log, "t_release") == -1000
+
+
+def test_delay_short_dip_not_asserting(tmp_path):
+    # asserted below 0.85 V, so neither dip to 0.9 V asserts
+    log = run("delay", variant(tmp_path, (ASSERT, ".model assert sw vt=-0.85")), "100u")
+    assert figures(log, "dip_asserted1", "dip_asserted2", "dip_asserted4") == [0, 1, 0]
+    assert studies.figure(log, "t_release") == -1000
+
+
+# The assertion sees vdd through 10 us, as a comparator without a fast path would. It asserts on the
+# 20 us dip to 0.9 V and misses the 2 us one, which alone reads -1000.
+def test_delay_short_dip_missed_by_a_slow_assertion(tmp_path):
+    slow = ("Sassert rel vss vss vdd assert", "Sassert rel vss vss slow assert"), added("Rslow vdd slow 10k", "Cslow slow vss 1n")
+    log = run("delay", variant(tmp_path, *slow), "100u")
+    assert figures(log, "dip_asserted1", "dip_asserted2", "dip_asserted4") == [1, 1, 0]
+    assert studies.figure(log, "dip_release1") > 0
     assert studies.figure(log, "t_release") == -1000
 
 

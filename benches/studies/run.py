@@ -9,6 +9,7 @@ a figure outside the study's bound is recorded as missed.
 from __future__ import annotations
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -33,6 +34,7 @@ class Study:
     prefix: str = ""
     patch: str = ""
     at: str = ""
+    sweep: str = ""
 
     @property
     def where(self) -> str:
@@ -49,10 +51,33 @@ class Study:
             settings[name] = value
         return settings
 
+    @property
+    def swept(self) -> tuple[str, tuple[str, ...]]:
+        """The name and values of `sweep`, written NAME=V1,V2,..., or nothing without one."""
+        if not self.sweep:
+            return "", ()
+        name, equals, listed = self.sweep.partition("=")
+        values = tuple(listed.split(","))
+        readable = re.fullmatch(r"\w+", name) and equals and all(re.fullmatch(r"[^\s=,]+", value) for value in values)
+        if not readable or len(set(values)) < len(values) or name == "temp" or name in self.settings:
+            raise ValueError(f"study {self.name}: cannot read sweep {self.sweep!r}")
+        return name, values
+
+    @property
+    def points(self) -> list[tuple[str, int, str]]:
+        """Every run as corner, temp and the swept name=value, which is empty without a sweep."""
+        name, values = self.swept
+        if not name:
+            return [(corner, temp, "") for corner, temp in self.runs]
+        return [(corner, temp, f"{name}={value}") for corner, temp in self.runs for value in values]
+
     def judge(self, value: float) -> bool:
         if not math.isfinite(value):
             return False
-        kind, *limits = self.bound.split()
+        words = self.bound.split()
+        if words[:2] == ["at", "least"] and len(words) == 3:
+            return value >= float(words[2])
+        kind, *limits = words
         if kind == "below":
             return value < float(limits[0])
         if kind == "above":
@@ -73,6 +98,7 @@ STUDIES = {
         Study("startup_leg", "R6", "signoff/studies.toml", "startup_leg", (("tt", 27), ("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125)), "start_share", "below 1", prefix="leg:"),
         Study("startup_leg_1to1", "R6", "signoff/studies.toml", "startup_leg", (("tt", 27), ("ss", -40)), "i_core", "below 40", prefix="leg:", patch="tests/faults/emitter_ratio_1to1.patch"),
         Study("release_fall", "S1", "signoff/studies.toml", "release_fall", (("tt", 27),), "held_margin", "above 0", prefix="release", at="tramp=10m"),
+        Study("fall_time", "C4", "signoff/supervisor.toml", "ramp", (("tt", 27), ("ss", -40)), "held_margin", "at least 0", prefix="margin_", sweep="tramp=1u,3u,10u,30u,100u,150u,300u,1m,3m,10m"),
     )
 }
 
@@ -90,10 +116,14 @@ def figure(log: str, name: str) -> float:
     return value
 
 
-def run_log(study: Study, corner: str, temp: int, done: subprocess.CompletedProcess, folder: Path) -> str:
+def run_log(study: Study, corner: str, temp: int, done: subprocess.CompletedProcess, folder: Path, setting: str = "") -> str:
     """The log of one run, once signoff's exit status and summary show that it ran and was not voided."""
     settings = {"temp": float(temp)}
-    for name, value in study.settings.items():
+    written = dict(study.settings)
+    if setting:
+        name, _, value = setting.partition("=")
+        written[name] = value
+    for name, value in written.items():
         try:
             settings[name] = float(value)
         except ValueError:
@@ -112,8 +142,8 @@ def run_log(study: Study, corner: str, temp: int, done: subprocess.CompletedProc
     return log.read_text()
 
 
-def run_once(study: Study, corner: str, temp: int, root: Path) -> str:
-    folder = root / "build" / "studies" / study.name / f"{corner}_{temp}"
+def run_once(study: Study, corner: str, temp: int, root: Path, setting: str = "") -> str:
+    folder = root / "build" / "studies" / study.name / "_".join([corner, str(temp)] + ([setting.replace("=", "_")] if setting else []))
     shutil.rmtree(folder, ignore_errors=True)
     command = [
         "signoff", "sim", study.config, study.bench, "--corner", corner, "--at", f"temp={temp}",
@@ -121,8 +151,10 @@ def run_once(study: Study, corner: str, temp: int, root: Path) -> str:
     ]
     for name, value in study.settings.items():
         command += ["--at", f"{name}={value}"]
+    if setting:
+        command += ["--at", setting]
     done = subprocess.run(command, cwd=root, capture_output=True, text=True)
-    return run_log(study, corner, temp, done, folder)
+    return run_log(study, corner, temp, done, folder, setting)
 
 
 def detail(line: str, prefix: str) -> str:
@@ -131,13 +163,15 @@ def detail(line: str, prefix: str) -> str:
 
 
 def simulate(study: Study, root: Path) -> list[tuple[str, float, list[str]]]:
-    """Every run of the study, each in its own ngspice process at once, in the order of study.runs."""
-    with ThreadPoolExecutor(max_workers=len(study.runs)) as pool:
-        logs = list(pool.map(lambda run: run_once(study, *run, root), study.runs))
+    """Every run of the study in its own ngspice process, one per core at most at a time, in the order of study.points."""
+    points = study.points
+    with ThreadPoolExecutor(max_workers=min(len(points), os.cpu_count() or 1)) as pool:
+        logs = list(pool.map(lambda point: run_once(study, point[0], point[1], root, point[2]), points))
     results = []
-    for (corner, temp), log in zip(study.runs, logs):
+    for (corner, temp, setting), log in zip(points, logs):
         lines = [detail(line, study.prefix) for line in log.splitlines() if study.prefix and line.startswith(study.prefix)]
-        results.append((f"{corner} {temp} C{study.where}", figure(log, study.figure), lines))
+        swept = f" {setting}" if setting else ""
+        results.append((f"{corner} {temp} C{swept}{study.where}", figure(log, study.figure), lines))
     return results
 
 

@@ -1,4 +1,4 @@
-# The supervisor's ramp, delay and current decks, and the release_fall study's, on a stand-in whose figures follow from its ideal switches and sources
+# The supervisor's ramp, delay, current, response and ripple decks, and the release_fall study's, on a stand-in whose figures follow from its ideal switches and sources
 include = "signoff/supervisor.limits.toml"
 
 [[cell]]
@@ -25,3 +25,12 @@ may_fail = ["r0"]
 name = "release_fall"
 deck = "benches/studies/release_fall.sp"
 may_fail = ["t_fall", "r0"]
+
+[[bench]]
+name = "response"
+deck = "benches/response.sp"
+may_fail = ["t_fall", "t_rise"]
+
+[[bench]]
+name = "ripple"
+deck = "benches/ripple.sp"
