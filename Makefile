@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all views test check-layout signoff commit-views clean studies study-startup study-headroom study-operating-point study-hysteresis-shorted study-emitter-ratio study-startup-leg study-leakage study-release-fall study-fall-time
+.PHONY: all views test check-layout signoff commit-views clean studies study-startup study-headroom study-operating-point study-hysteresis-shorted study-emitter-ratio study-startup-leg study-leakage study-release-fall study-fall-time study-fast-threshold
 
 all: views signoff
 
@@ -26,7 +26,7 @@ signoff: views
 	signoff run signoff/supervisor.toml
 
 # design-review studies of the supervisor, recorded in doc/studies
-studies: study-startup study-headroom study-operating-point study-hysteresis-shorted study-emitter-ratio study-startup-leg study-leakage study-release-fall study-fall-time
+studies: study-startup study-headroom study-operating-point study-hysteresis-shorted study-emitter-ratio study-startup-leg study-leakage study-release-fall study-fall-time study-fast-threshold
 
 study-startup: views
 	$(PYTHON) benches/studies/run.py startup
@@ -55,6 +55,9 @@ study-release-fall: views
 
 study-fall-time: views
 	$(PYTHON) benches/studies/run.py fall_time
+
+study-fast-threshold: views
+	$(PYTHON) benches/studies/run.py fast_threshold
 
 # the committed abstracts and netlists that signoff's rebuilt check compares
 LIBRARY_CELLS = $(shell $(PYTHON) -c "from crisp_rail.catalog import CELLS; print(' '.join(c.name for c in CELLS))")

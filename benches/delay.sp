@@ -18,9 +18,9 @@ Delay: reset held after vdd reaches {vdd} on power-up in {tramp} and after dips,
 * or when a dip below 1.0 V does not assert.
 * t_delay (ms) runs from good's first rise above 0.9 V of vdd on power-up to the power-up release, and
 * vdd_good is vdd at that rise.
-* The released point holds the latch set, the clear low, x charged and vref at 0.6 V while the operating
-* point is found, and the 0.88 V point the latch reset, the clear high, x empty and vref at 0.6 V; all
-* then go free.
+* The released point holds the latch set, the clear low, x, h and hf charged and vref at 0.6 V while
+* the operating point is found, and the 0.88 V point the latch reset, the clear high, x empty, h and hf
+* at 0.88 V and vref at 0.6 V; all then go free.
 
 .param dips=1
 .param mode=0
@@ -58,6 +58,7 @@ Xdut vdd 0 rst_n supervisor
 Cload rst_n 0 100f
 .ic v(xdut.rel)={rel0 * vdd} v(xdut.relb)={up * vs} v(xdut.vref)={rel0 * 0.6 + (vs > 0 ? up * 0.6 : 0)}
 .ic v(xdut.clr)={up * vs} v(xdut.hold)={up * vs} v(xdut.holdb)={rel0 * vdd} v(xdut.x)={rel0 * vdd}
+.ic v(xdut.h)={rel0 * vdd + up * vs} v(xdut.hf)={rel0 * vdd + up * vs}
 
 * rst_n once vdd is back, where the transient stops. The gate is a source, since a B-source's time
 * is left stale by reset after a stopped transient.

@@ -13,9 +13,10 @@ Ramp: reset held from 0.3 V up to this part's own falling threshold, on a power-
 * the power-up ends with rst_n released or with good or ready low, when the fall does not start
 * released, or when the part has no falling threshold (good low at the start of the first transient,
 * or never falling in it); vth then prints {vdd} or 0.3 V.
-* The released point holds the latch set, the clear low, x charged and vref at 0.6 V while the operating
-* point is found; all then go free. Without vref held the solver has landed the bias loops at ss, -40 C
-* on a slow transient point (vref 0.93 V, ready low) that a transient leaves within about 50 us.
+* The released point holds the latch set, the clear low, x, h and hf charged and vref at 0.6 V
+* while the operating point is found; all then go free. Without vref held the solver has landed the
+* bias loops at ss, -40 C on a slow transient point (vref 0.93 V, ready low) that a transient leaves
+* within about 50 us.
 
 .param mode=1
 .param rel0={mode == 1 ? 0 : 1}
@@ -49,6 +50,7 @@ Xdut vdd 0 rst_n supervisor
 Cload rst_n 0 100f
 .ic v(xdut.rel)={rel0 * v0} v(xdut.relb)={(1 - rel0) * v0} v(xdut.vref)={rel0 * 0.6}
 .ic v(xdut.clr)={(1 - rel0) * v0} v(xdut.hold)={(1 - rel0) * v0} v(xdut.holdb)={rel0 * v0} v(xdut.x)={rel0 * v0}
+.ic v(xdut.h)={v0} v(xdut.hf)={v0}
 
 .control
 * every run leaves its own plot, so the numbers that cross runs are kept as strings

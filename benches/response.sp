@@ -2,8 +2,8 @@ Response: reset asserted after the rail steps from {vdd} to 0.9 V in 10 ns, and 
 * t_flag (us) runs from the start of the step to rst_n falling through 0.3 vdd. It reads 1000 when the
 * run does not start released (rst_n below 0.7 vdd at 0.5 us), when rst_n falls before the step or
 * never falls, and when it rises through 0.3 vdd again before the end of the hold.
-* The released point holds the latch set, the clear low, x charged and vref at 0.6 V while the operating
-* point is found, as in the ramp bench; all then go free.
+* The released point holds the latch set, the clear low, x, h and hf charged and vref at 0.6 V
+* while the operating point is found, as in the ramp bench; all then go free.
 
 * rail source behind 1 Ohm
 Vrail supply 0 pwl(0 {vdd} 1u {vdd} 1.01u 0.9)
@@ -13,6 +13,7 @@ Xdut vdd 0 rst_n supervisor
 Cload rst_n 0 100f
 .ic v(xdut.rel)={vdd} v(xdut.relb)=0 v(xdut.vref)=0.6
 .ic v(xdut.clr)=0 v(xdut.hold)=0 v(xdut.holdb)={vdd} v(xdut.x)={vdd}
+.ic v(xdut.h)={vdd} v(xdut.hf)={vdd}
 
 .control
 * The step is held to 0.25 us only. The corners of the rail source are breakpoints, and ngspice

@@ -1,8 +1,8 @@
 Ripple: reset falls under a 100 mV peak-to-peak triangle on {vdd} at {fripple}, for 20 periods
 * false_trips counts rst_n falling through 0.3 vdd from 0.5 us to the end of the ripple. It reads 1000
 * when the run does not start released (rst_n below 0.7 vdd at 0.5 us).
-* The released point holds the latch set, the clear low, x charged and vref at 0.6 V while the operating
-* point is found, as in the ramp bench; all then go free.
+* The released point holds the latch set, the clear low, x, h and hf charged and vref at 0.6 V
+* while the operating point is found, as in the ramp bench; all then go free.
 
 * signoff looks for {fripple} itself on a line of the deck, so the period takes two steps
 .param frequency={fripple}
@@ -17,6 +17,7 @@ Xdut vdd 0 rst_n supervisor
 Cload rst_n 0 100f
 .ic v(xdut.rel)={vdd} v(xdut.relb)=0 v(xdut.vref)=0.6
 .ic v(xdut.clr)=0 v(xdut.hold)=0 v(xdut.holdb)={vdd} v(xdut.x)={vdd}
+.ic v(xdut.h)={vdd} v(xdut.hf)={vdd}
 
 .control
 let tmax = period_s / 50

@@ -81,7 +81,8 @@ Xcclr clr vdd vss sv_cap_clear
 * fast fall leaves hf behind; each clears through the guard, and f also pulls rst_n low at once
 Xfsource tn gp hm f2 vdd sv_fast_source
 Xfheld hm hb gp f1 f2 g h sv_fast_held
-Xfsink hb f1 f2 f g nbl vss sv_fast_sink
+Xfsink hb f g nbl vss sv_fast_sink
+Xfmirror f1 f2 vss sv_fast_mirror
 Xch h vss vss sv_cap_timer
 Xfsense vdd gp f hf sv_fast_sense
 Xchf hf vss vss sv_cap_guard
@@ -112,7 +113,9 @@ Xlres set rel relb vdd vss sv_nor
 * the latch's NOR drew crowbar current long enough to lift the worst 1 us average at ff, 125 C from
 * 2.48 uA to 3.23 uA.
 Xcxc xc vss vss sv_cap_decide
-Xcxd xd vdd vss sv_cap_decide
+* xd falls on two bias units, so 14 fF let it cross in under one 1.25 us step of the delay bench,
+* which stalled four of its 111 runs at the release in the CI run of 4409909, with the fast path in
+Xcxd xd vdd vss sv_cap_hold
 Xcrel rel vss vss sv_cap_decide
 Xcrelb relb vdd vss sv_cap_decide
 

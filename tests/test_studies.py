@@ -347,3 +347,49 @@ def test_fall_time_on_the_standin(tmp_path):
         assert line.endswith("(met)")
         assert float(line.split()[6]) == pytest.approx(50, abs=10)
     assert text.splitlines()[-1] == "study standin_fall_time: met"
+
+
+FAST = ("fast_threshold", "drop_g", "above 20", "fast:")
+G_SOURCE = "Bg g vss v = v(h) * (v(h) - v(vdd) > 0.05)"
+
+
+def fast_detail(detail, name):
+    (line,) = [line for line in detail if line.startswith(f"{name} ")]
+    return float(line.split()[1])
+
+
+# h sits 1% below vdd on its divider, and g sets 50 mV below a held h, read on 0.5 mV steps
+def test_fast_threshold_against_hand_values():
+    value, detail = run_standin(*FAST)
+    assert value == pytest.approx(50, abs=0.6)
+    assert fast_detail(detail, "offset_mV") == pytest.approx(12, abs=0.1)
+    assert study(*FAST).judge(value)
+
+
+@pytest.mark.parametrize("drop, met", [(0.0195, False), (0.0205, True)], ids=["below_20_mV", "above_20_mV"])
+def test_fast_threshold_just_past_its_bound(tmp_path, drop, met):
+    config = variant(tmp_path, (G_SOURCE, G_SOURCE.replace("0.05", str(drop))))
+    value, _ = run_standin(*FAST, config=config)
+    assert value == pytest.approx(1000 * drop, abs=0.6)
+    assert study(*FAST).judge(value) is met
+
+
+def test_fast_threshold_never_set_fails(tmp_path):
+    config = variant(tmp_path, (G_SOURCE, G_SOURCE.replace("0.05", "0.25")))
+    value, _ = run_standin(*FAST, config=config)
+    assert value == -1000 and not study(*FAST).judge(value)
+
+
+# The deck's own source would make a missing h, but a missing g voids the run.
+def test_fast_threshold_without_h_and_g_is_void(tmp_path):
+    config = variant(tmp_path, ("Rhf vdd h 10meg\nRhl h vss 990meg", "Rhf vdd hx 10meg\nRhl hx vss 990meg"), (G_SOURCE, "Bg gx vss v = 0"))
+    with pytest.raises(RuntimeError, match=r"no such vector as 'v\(xdut.g\)'"):
+        run_standin(*FAST, config=config)
+
+
+# h at half of vdd is no held copy of it, though g still sets
+def test_fast_threshold_h_far_from_vdd_fails(tmp_path):
+    config = variant(tmp_path, ("Rhf vdd h 10meg\nRhl h vss 990meg", "Rhf vdd h 10meg\nRhl h vss 10meg"))
+    value, detail = run_standin(*FAST, config=config)
+    assert fast_detail(detail, "offset_mV") == pytest.approx(600, abs=1)
+    assert value == -1000

@@ -22,6 +22,7 @@ Xdut vdd 0 rst_n supervisor
 Cload rst_n 0 100f
 .ic v(xdut.rel)={rel0 * v0} v(xdut.relb)={(1 - rel0) * v0} v(xdut.vref)={rel0 * 0.6}
 .ic v(xdut.clr)={(1 - rel0) * v0} v(xdut.hold)={(1 - rel0) * v0} v(xdut.holdb)={rel0 * v0} v(xdut.x)={rel0 * v0}
+.ic v(xdut.h)={v0} v(xdut.hf)={v0}
 
 .control
 let tend = tf_s + tramp_s

@@ -98,6 +98,7 @@ STUDIES = {
         Study("startup_leg", "R6", "signoff/studies.toml", "startup_leg", (("tt", 27), ("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125)), "start_share", "below 1", prefix="leg:"),
         Study("startup_leg_1to1", "R6", "signoff/studies.toml", "startup_leg", (("tt", 27), ("ss", -40)), "i_core", "below 40", prefix="leg:", patch="tests/faults/emitter_ratio_1to1.patch"),
         Study("release_fall", "S1", "signoff/studies.toml", "release_fall", (("tt", 27),), "held_margin", "above 0", prefix="release", at="tramp=10m"),
+        Study("fast_threshold", "F2", "signoff/studies.toml", "fast_threshold", (("tt", 27), ("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125)), "drop_g", "above 20", prefix="fast:"),
         Study("fall_time", "C4", "signoff/supervisor.toml", "ramp", (("tt", 27), ("ss", -40)), "held_margin", "at least 0", prefix="margin_", sweep="tramp=1u,3u,10u,30u,100u,150u,300u,1m,3m,10m"),
     )
 }

@@ -224,10 +224,19 @@ FAST_SINK = MosRow(
     "sv_fast_sink",
     (nmos("A", 0.5, 10.0, "hb", "nbl", "m1"), nmos("B", 0.5, 10.0, "m1", "nbl", "m2"),
      nmos("C", 0.5, 10.0, "m2", "nbl", "m3"), nmos("E", 0.5, 10.0, "m3", "nbl", "vss"),
-     nmos("G", 0.15, 0.13, "f1", "f1", "vss"), nmos("M", 0.15, 0.13, "f2", "f1", "vss"),
      nmos("K", 0.5, 4.0, "f", "nbl", "vss"), nmos("L", 0.15, 10.0, "g", "nbl", "vss")),
-    "ABCEGMKL",
-    ("hb", "f1", "f2", "f", "g", "nbl", "vss"),
+    "ABCEKL",
+    ("hb", "f", "g", "nbl", "vss"),
+)
+# The slow detector's mirror is thick-oxide. At ff, 125 C a thin-oxide diode at a few nA sits below
+# 0.1 V, so its VDS is too small to saturate it and its copy at the full rail carries several times
+# more. Minimum thin-oxide devices, which leak little there, mismatch by tens of mV, and one sample in
+# 40 at ff, -40 C sat near firing at rest.
+FAST_MIRROR = MosRow(
+    "sv_fast_mirror",
+    (hv_nmos("G", 1.0, 1.0, "f1", "f1", "vss"), hv_nmos("M", 1.0, 1.0, "f2", "f1", "vss")),
+    "GM",
+    ("f1", "f2", "vss"),
 )
 # Either detector pulls the guard's reader output low at once, and the fast one rst_n too.
 FAST_CLEAR = MosRow(
@@ -274,5 +283,5 @@ PARTS = (
     NOR, NAND_LOGIC, INVERTER_LOGIC, OUTPUT, OSC_COMP, COPY, SWITCH_RAMP,
     READER_RAMP, READER_LOCK, INVERTER_LIMN, NOR_LIMP,
     C_TIMER, C_GUARD, C_CLEAR, C_HOLD, C_BIAS, C_DECIDE,
-    FAST_HELD, FAST_SOURCE, FAST_SENSE, FAST_SINK, FAST_CLEAR, NOR3,
+    FAST_HELD, FAST_SOURCE, FAST_SENSE, FAST_SINK, FAST_MIRROR, FAST_CLEAR, NOR3,
 )

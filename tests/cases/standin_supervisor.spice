@@ -41,6 +41,11 @@ Rhold hold vss 1g
 Rholdb holdb vss 1g
 Rx x vss 1g
 
+* the fast path's held node, 12 mV below vdd, and g, set once h is 50 mV above vdd
+Rhf vdd h 10meg
+Rhl h vss 990meg
+Bg g vss v = v(h) * (v(h) - v(vdd) > 0.05)
+
 * branches, each a switch on 1.2 MOhm; the one into off sits 0.3 V above vss
 Xmptat vdd vss off standin_ptat
 Xmctat vdd vss standin_ctat

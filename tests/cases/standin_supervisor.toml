@@ -27,3 +27,8 @@ may_fail = ["t_fall", "t_rise", "vth_rise"]
 name = "startup_leg"
 deck = "benches/studies/startup_leg.sp"
 may_fail = ["t_ready", "t_good"]
+
+[[bench]]
+name = "fast_threshold"
+deck = "benches/studies/fast_threshold.sp"
+may_fail = ["v_g"]
