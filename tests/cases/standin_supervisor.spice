@@ -45,6 +45,7 @@ Rx x vss 1g
 Rhf vdd h 10meg
 Rhl h vss 990meg
 Bg g vss v = v(h) * (v(h) - v(vdd) > 0.05)
+Rfast hf vss 1g
 
 * branches, each a switch on 1.2 MOhm; the one into off sits 0.3 V above vss
 Xmptat vdd vss off standin_ptat

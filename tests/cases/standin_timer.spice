@@ -46,4 +46,6 @@ Rvref2 vref vss 1g
 Rclr clr vss 1g
 Rhold hold vss 1g
 Rholdb holdb vss 1g
+Rh h vss 1g
+Rhf hf vss 1g
 .ends supervisor

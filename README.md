@@ -21,9 +21,10 @@ linear gradient).
 
 The supervisor exists on the schematic, `netlists/supervisor.spice`, built only from primitives
 listed in `crisp_rail/supervisor/parts.py`: the analog core (reference, CTAT bias, bias lockout,
-divider and comparator, in `doc/analog_core.rst`) and the release ramp and output stage (in
-`doc/timer.rst`). The fast assertion path and the layout are not built yet. The specification is
-`signoff/supervisor.limits.toml`, and every open item stands in `signoff/pending`.
+divider and comparator, in `doc/analog_core.rst`), the release ramp and output stage (in
+`doc/timer.rst`) and the fast assertion path (in `doc/fast_path.rst`). The layout is not built yet.
+The specification is `signoff/supervisor.limits.toml`, and every open item stands in
+`signoff/pending`.
 
 ## Use
 
