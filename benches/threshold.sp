@@ -8,10 +8,12 @@ Threshold: falling and rising brown-out thresholds, read where good switches
 *     good rises through half of vdd, or 1.1 V where it does not rise.
 * A part whose good is low at the released point reads 1.1 V as its falling threshold, and one whose
 * good is high at 0.9 V reads 0.9 V as its rising one. Each fails the rows.
-* The operating points hold the latch, the clear, x, the fast path's h and hf, and vref at 0.6 V while
-* they are found; all then go free. Without vref held the solver has landed the bias loops at ss, -40 C
-* on a slow transient point (vref 0.93 V, ready low), and without h and hf held it landed one sample at
-* ff, -40 C there at 1.1 V, with h near 0 V.
+* The operating points hold the latch, the clear, x and the fast path's h and hf while they are
+* found, and start the solver at vref = 0.6 V; all then go free. Without a start for vref the solver
+* has landed the bias loops at ss, -40 C on a slow transient point (vref 0.93 V, ready low), and without
+* h and hf held it landed one sample at ff, -40 C there at 1.1 V, with h near 0 V. vref is not held,
+* since a core that cannot sit there (the emitter_ratio_1to1 fault, at 0.07 V) then stalled the first
+* time step when it was let go.
 
 .param mode=0
 .param fall={mode == 0 ? 1 : 0}
@@ -30,9 +32,10 @@ Brose rose 0 v = v(gate) * v(xdut.good)
 Crail vdd 0 50p
 Xdut vdd 0 rst_n supervisor
 Cload rst_n 0 100f
-.ic v(xdut.rel)={fall * v0} v(xdut.relb)={rise * v0} v(xdut.vref)=0.6
+.ic v(xdut.rel)={fall * v0} v(xdut.relb)={rise * v0}
 .ic v(xdut.clr)={rise * v0} v(xdut.hold)={rise * v0} v(xdut.holdb)={fall * v0} v(xdut.x)={fall * v0}
 .ic v(xdut.h)={v0} v(xdut.hf)={v0}
+.nodeset v(xdut.vref)=0.6
 
 .control
 * every transient leaves its own plot, so the falling threshold crosses to the second as a string
