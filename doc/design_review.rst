@@ -3,7 +3,8 @@ Design review findings
 
 The design review of the first plan found ten faults, R1 to R10, a second reading of the plan found nine more, S1 to S4 and C1 to C5, and a third, of the single-ramp delay, found D1 to D5.
 The plan in the crisp-rail architecture carries a fix for each of them, and this table tracks each finding and what covers it now.
-Build steps 1 to 4 exist on the schematic: the primitives, their signoff run, the analog core, and the release ramp and output stage with the ``ramp``, ``delay`` and ``current`` benches in CI.
+Build steps 1 to 5 exist on the schematic: the primitives, their signoff run, the analog core, the release ramp and output stage with the ``ramp``, ``delay`` and ``current`` benches, and the fast assertion path with the ``response`` and ``ripple`` benches, all in CI.
+The fast path's own findings, F1 to F5, follow the table.
 The studies that ``make studies`` records are in ``doc/studies``.
 A study that misses its bound is listed in ``signoff/pending`` under ``study:design_review``.
 Where a cover does not exist yet, the last column names the build step, as numbered in the Build order section of the crisp-rail architecture, that adds it.
@@ -56,6 +57,7 @@ Where a cover does not exist yet, the last column names the build step, as numbe
      - The locked ``release_delay`` row over ``tramp``, and our own ``release_delay_mc`` and ``release_delay_timed_mc`` on the 10 ms ramp, all in CI.
        ``t_delay`` is 2.76 ms at ff, 27 C, the shortest nominal point, and at least 2.81 ms over the fast corner's samples (the CI run of the lean netlist).
        The ``delay_cap_open`` fault disconnects the ramp capacitor and must fail ``spec:release_delay``.
+       Since the fast path, two of the row's own runs stall at a release, so the fault cannot be judged and stays in ``signoff/pending``.
    * - R5. No branch may stack a diode or VGS on a VBE
      - At ss, wcs, -40 C a VBE of 0.72 V plus a PMOS VSG of 0.44 V needs 1.16 V, not the 0.85 V the plan stated.
        Such a branch starves at 0.9 V and vref falls to between 0.28 V and 0.48 V against a vdiv of 0.54 V, which leaves the 0.9 V step unflagged.
@@ -65,7 +67,7 @@ Where a cover does not exist yet, the last column names the build step, as numbe
      - The headroom study (``make study-headroom``) sweeps vdd from 0.8 V to 1.2 V at ss, wcs, -40 C.
        vref moves 0.41% above 0.9 V, within the 0.5% asked, but the branch currents move 0.08% to 1.7% and the comparator tail 3.1%, so the study is recorded as missed.
        Headroom at 0.9 V is in the analog core note, and no branch stacks a diode or VGS on a VBE.
-       The ``response`` bench comes with the fast assertion path in step 5 and does not exist yet.
+       The ``response`` bench's 0.9 V step is flagged by the fast path in 0.013 us to 0.018 us and reset stays asserted through the 100 us hold at every corner (the CI run of 607ee6c).
    * - R6. The 1:1 emitter fault voids its run instead of failing
      - With a 1:1 pair vref drops to about 0.33 V and vth_fall to about 0.55 V, below the end of the planned ramp at 0.85 V, and the failed measure voided the run instead of failing it.
        The primitive's validation also refuses a 3x3 placement with ratio 1, and the patched copy did not build.
@@ -78,6 +80,7 @@ Where a cover does not exist yet, the last column names the build step, as numbe
        It now takes the fall only while vdd falls and reads vdd where ``good`` is low at the end of the hold, and the study reads 1.2 V at both corners, which fails the row.
        The trace is in the analog core note, and ``make study-startup-leg`` records the core's forced point.
        The ``emitter_ratio_1to1`` fault entry in ``signoff/supervisor.toml`` applies the same patch and must fail ``spec:threshold_fall``.
+       In the CI run of 607ee6c it fails all nine points, 1.1 V (``good`` low where the fall starts) or 0.3 V (``good`` never falls). With ``vref`` held at 0.6 V while the operating point was found, the 1:1 core, which sits at 0.07 V, had stalled the first time step at tt, -40 C, so the threshold deck now only starts the solver there.
    * - R7. Schmitt crowbar current during the release delay
      - At tt, 27 C and 1.2 V a free CMOS Schmitt trigger on a 20 mV/us node averaged 2.2 uA over a 35 us delay with a 9.4 uA peak, putting the block at 4 uA to 8 uA.
        The planned ``current`` bench looked only after release.
@@ -96,6 +99,7 @@ Where a cover does not exist yet, the last column names the build step, as numbe
        The CI run of the ramp's netlist took 4819 s of wall time on 8 cores and 31,411 core-seconds of user time, of which the supervisor's spec check took 3661 s and its faults 1037 s, against 20 minutes.
        The CI run of the lean netlist took 2303 s and 15,508 core-seconds of user time, of which the spec check took 1833 s and the faults 330 s; the 10 ms ramps at 5 us steps are most of what is left.
        The CI run of 97eb095, with the shorter steps that the PSP103 stacks need, took 2898 s and 19,553 core-seconds of user time, of which the spec check took 2352 s and the faults 439 s; the 10 ms ramps take 9,600 core-seconds of it.
+       The CI run of 607ee6c, with the fast path, took 2388 s and 15,899 core-seconds of user time, of which the spec check took 1871 s and the faults 374 s; the 10 ms ramps take 6,050 core-seconds of it.
        A timed run under ``taskset -c 0,1`` has not been made.
    * - R9. Area budget left out the reference resistors
      - For zero temperature coefficient R2 is about 9.5 R1, and R1 to R3 come to about 8 MOhm of rppd (about 22000 um2).
@@ -124,8 +128,9 @@ Where a cover does not exist yet, the last column names the build step, as numbe
      - blocker
      - The fall runs in ``{tramp}`` and is judged against the part's own threshold at 1.75 mV/us, taken by the same deck.
        A fast assertion path clears the latch on a fast fall.
-     - The ``ramp`` bench measures both falls, and both miss until the fast path exists: -727 mV to -674 mV on 1 us and -65.8 mV to -38.2 mV on 100 us (the CI run of the lean netlist).
-       The fast path and the ``response`` bench come in build step 5.
+     - The ``ramp`` bench measures both falls at every corner, and the 1 us falls over the samples too.
+       With the fast path every run that ended holds reset: least 55.6 mV on 1 us (30.8 mV over the samples) and 95.9 mV on 100 us (the CI run of 607ee6c).
+       On the lean netlist, before the path, both missed: -727 mV to -674 mV on 1 us and -65.8 mV to -38.2 mV on 100 us.
    * - S3. A part that never releases reset passes
      - A missing release printed the end of the sweep, many milliseconds, which met a row that has only a minimum.
        The threshold rows read ``good``, so a lockout that held a good part in reset at -40 C passed them as well.
@@ -151,7 +156,7 @@ Where a cover does not exist yet, the last column names the build step, as numbe
      - The guard exists (``hold``, ``clr``).
        The ``delay`` bench's fourth dip (``dips = 1``) takes vdd to 0.9 V for 2 us with 1 us edges, and reset must assert within it and release a full delay after the rail returns.
        On the stand-in it asserts and releases 2 ms after ``good`` rises again, and a stand-in whose assertion sees vdd through 10 us misses it and reads -1000.
-       The fast path comes in build step 5.
+       On the supervisor it asserts at every point that ran and releases at least 2767 us after the rail returns (the CI run of 607ee6c).
    * - C2. ``ready`` is not low at the bottom of a 1 us power-up
      - On the analog core ``ready`` sat at 56% to 68% of vdd with vdd at 0.3 V on a 1 us power-up, and ``good`` reached vdd at ff, 125 C.
      - blocker
@@ -165,9 +170,11 @@ Where a cover does not exist yet, the last column names the build step, as numbe
    * - C4. A band of falls is caught by neither path
      - With a drop of 80 mV and a 10 us average the fast path misses falls slower than about 8 mV/us, and the comparator lags about 20 mV on a 150 us fall.
      - major
-     - A capacitor across the divider's top segment or a longer average, and our own rows at 150 us and 300 us.
+     - A longer average, and our own rows at 150 us and 300 us.
+       ``h`` follows a fall at a few nA on 11.8 pF, so the slow detector holds reset on falls from the fast detector's range to a few hundred us, and beyond that the comparator alone holds it, with 2.10 mV to spare at 1 ms.
      - The fall-time study (``make study-fall-time``) runs the ``ramp`` bench on falls of 1 us, 3 us, 10 us, 30 us, 100 us, 150 us, 300 us, 1 ms, 3 ms and 10 ms at tt, 27 C and ss, -40 C, and is met where ``held_margin`` is at least 0 mV on every fall.
-       It has been run only on the stand-in at tt, 27 C, where every fall is met, and the fast path comes in build step 5.
+       It is met on every fall at both corners, least 2.10 mV on the 1 ms fall at tt, 27 C and 2.64 mV there at ss, -40 C, where neither detector fires (its record, on the netlist of 607ee6c).
+       ``reset_held_band`` holds 44.8 mV or more at every corner and ``reset_held_band_mc`` 83.5 mV or more over the samples that ran (the CI run of 607ee6c).
    * - C5. The counter's leakage at ff, 125 C
      - The analog core already draws 2.07 uA at ff, 125 C, and library-sized gates in eight flip-flops could add 0.6 uA to 0.9 uA.
      - major
@@ -198,3 +205,53 @@ Where a cover does not exist yet, the last column names the build step, as numbe
      - major
      - A dip above 1.0 V is scored only where it asserts reset.
      - The ``delay`` bench's 1.1 V dip, and stand-in cases in ``tests/test_timer_benches.py``: not asserting (not scored, ``t_release`` from the other dips) and asserting (scored).
+
+Fast assertion path
+-------------------
+
+The fast assertion path of build step 5 changed the architecture, so its own failing cases are
+listed here. Each was worked through on probe decks while the path was designed, and the last
+column gives the run that covers it now. The path itself is described in the fast path note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 28 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1. A 1 us fall at ss, -40 C outruns a slow detector
+     - A single detector whose held node can follow a fall of 2 mV/us carries only a few nA near its threshold, and set its output 60 ns to 100 ns late on a 1 us fall.
+       With tens of nA there it fired in time, but drained its held node as fast as a 4 mV/us fall, so the node followed the rail and nothing fired.
+     - Two detectors.
+       The fast one holds ``hf``, which follows the rail down quickly and up slowly, and its output ``f`` pulls ``rst_n`` low directly as well as through the guard.
+       The slow one holds ``h`` on 11.8 pF and covers the falls that ``hf`` follows.
+     - ``reset_held`` and ``reset_held_mc`` on the 1 us falls, least 55.6 mV over the corners and 30.8 mV over the samples (the CI run of 607ee6c).
+       ``response_time``, 0.013 us to 0.018 us against 2 us.
+       The fall-time study (``make study-fall-time``) is met on every fall from 1 us to 10 ms at tt, 27 C and ss, -40 C, least 2.10 mV on the 1 ms fall at tt, 27 C.
+   * - F2. A shallow 0.1 us dip
+     - The delay bench's dip to 1.1 V falls 100 mV in 0.1 us, as steep as a fast fall, but stays above every threshold.
+       A detector that fires on slope alone asserts on every such dip, and one with a static threshold of a few mV fires on noise.
+     - Both detectors fire on a drop below a held node, never on slope alone, so noise and slow wander do not trip them.
+       The 1.1 V dip is deep and fast enough to leave ``hf`` behind, so it does assert, and it then costs the full release delay, which the delay bench scores (D5).
+     - The delay bench's 1.1 V dip at every point of ``release_delay``, where the fast detector asserts reset at every point that ran and each release comes at least 2731 us after the rail returns (the CI run of 607ee6c).
+       The fast-threshold study (``make study-fast-threshold``) reads the slow detector's static threshold at DC, 70 mV to 112 mV below the rail at rest over five corners against a bound of 20 mV, and 86.7 mV at tt, 27 C against 70 mV by hand (24 mV of offset and ``n VT ln 4`` with n of 1.3).
+   * - F3. The 100 kHz ripple
+     - A 100 mV peak-to-peak triangle at 100 kHz falls at 20 mV/us for 5 us, too fast for ``h``, which stays near the average, and its troughs lie 50 mV below it, beyond the slow detector's static threshold.
+     - ``hf`` follows a fall of 20 mV/us, so the fast detector sees no drop.
+       The slow detector needs a dip of 70 mV or more from the rail at rest, more than the 50 mV troughs.
+     - The ``ripple`` bench, stretch row ``ripple_immunity``, no trip at 100 kHz or 10 MHz at any corner, and one at 1 MHz at ff (each temperature) and at tt, 125 C, where a rerun at ff, 27 C shows the fast detector firing on the first edge of 0.2 V/us (the CI run of 607ee6c).
+   * - F4. Power-up
+     - ``h`` and ``hf`` start at 0 V with the rail, and an operating point may leave them there.
+       A bench that started from such a point at 1.1 V (one sample at ff, -40 C) had ``h`` near 0 V, so the slow detector could not fire, and the fast-threshold study's operating point left ``h`` near 0 V at tt, 27 C and ss, -40 C.
+     - On a power-up both detectors see ``vdd`` above their held nodes and stay off, and reset is held by ``good``, ``ready`` and the release delay.
+       Every deck that starts released holds ``h`` and ``hf`` at the rail while its operating point is found, and the fast-threshold study then lets ``h`` settle for 2 ms.
+     - The ``ramp`` bench's power-up half at every corner and sample, held throughout in every run that ended, and the ``delay`` bench's power-up, which releases at least 1376 us after the rail reaches 1.2 V.
+   * - F5. The slow detector fires above the threshold window on a slow sag
+     - On the threshold bench's fall of 1.75 mV/us, ``h`` follows at about 1 mV/us at ss, -40 C (sample 3, in a probe).
+       In samples 16 and 24 the slow detector started to fire at 1.065 V and 1.035 V, above the 1.05 V top of the window, and both runs stalled as ``g`` crept up.
+     - None yet.
+       A probe that drew the slow detector's four-high stacks as single devices, with the sink on ``hb`` single or two-high, lost the 300 us fall at ff, 125 C by 7.8 mV to 8.3 mV, so it was not kept.
+     - No row, since the threshold rows read ``good``.
+       The two stalled runs are in ``signoff/pending`` under the threshold and hysteresis rows (the CI run of 607ee6c).

@@ -121,7 +121,8 @@ Results
 -------
 
 Every figure below is from the CI run of 97eb095 (``signoff run signoff/supervisor.toml`` on the
-schematic), read from the logs of its runs.
+schematic), read from the logs of its runs, before the fast assertion path existed. The fast path
+note gives the figures with it.
 
 .. list-table::
    :header-rows: 1
@@ -294,7 +295,7 @@ out, and which run stalls changes with the step:
 The ``ramp`` deck takes ``tramp / 4000`` and at least 0.25 us, and the ``delay`` and ``current``
 decks 1.25 us. The two ramp runs that still stall are listed in ``signoff/pending``; rerun at half
 the step outside CI, sample 2 held reset with a margin of 7.95 mV and sample 20 held it through
-the power-up (its 1 us fall misses by 698 mV, as every 1 us fall does until the fast path exists).
+the power-up (its 1 us fall misses by 698 mV, as every 1 us fall did before the fast path).
 
 The stalls of the earlier CI runs are gone with their netlists. The 13 mismatch threshold runs of the
 counted timer's CI stalled at the divider's inner node ``b_35``, which no longer exists; the
@@ -302,6 +303,10 @@ threshold bench now starts from an operating point. The four power-ups that stal
 at ``gp``, ``vref`` and Q1 were the counted timer's netlist; here the 1 us and 100 us power-ups
 of the ``ramp`` bench ran 178 times in each of the last two CI runs, at every corner, and one
 stalled in each: sample 37 at ss, -40 C at 1 us steps, and sample 20 at ff, -40 C at 0.25 us.
+
+With the fast assertion path the same steps stall more often. In the CI run of 607ee6c, 3 of the 111
+``delay`` runs stalled at a release, 4 of the 445 ``ramp`` runs and 2 of the 169 ``threshold`` runs
+stalled, and 6 of the 27 runs of ``delay_cap_open``. The fast path note lists them.
 
 Simulation cost
 ---------------

@@ -358,19 +358,20 @@ def fast_detail(detail, name):
     return float(line.split()[1])
 
 
-# h sits 1% below vdd on its divider, and g sets 50 mV below a held h, read on 0.5 mV steps
+# h sits 1% below vdd on its divider, 12 mV, and g sets 50 mV below h held there, so 62 mV below the
+# rail, read on 0.5 mV steps
 def test_fast_threshold_against_hand_values():
     value, detail = run_standin(*FAST)
-    assert value == pytest.approx(50, abs=0.6)
+    assert value == pytest.approx(62, abs=0.6)
     assert fast_detail(detail, "offset_mV") == pytest.approx(12, abs=0.1)
     assert study(*FAST).judge(value)
 
 
-@pytest.mark.parametrize("drop, met", [(0.0195, False), (0.0205, True)], ids=["below_20_mV", "above_20_mV"])
+@pytest.mark.parametrize("drop, met", [(0.0075, False), (0.0085, True)], ids=["below_20_mV", "above_20_mV"])
 def test_fast_threshold_just_past_its_bound(tmp_path, drop, met):
     config = variant(tmp_path, (G_SOURCE, G_SOURCE.replace("0.05", str(drop))))
     value, _ = run_standin(*FAST, config=config)
-    assert value == pytest.approx(1000 * drop, abs=0.6)
+    assert value == pytest.approx(12 + 1000 * drop, abs=0.6)
     assert study(*FAST).judge(value) is met
 
 
@@ -383,7 +384,7 @@ def test_fast_threshold_never_set_fails(tmp_path):
 # The deck's own source would make a missing h, but a missing g voids the run.
 def test_fast_threshold_without_h_and_g_is_void(tmp_path):
     config = variant(tmp_path, ("Rhf vdd h 10meg\nRhl h vss 990meg", "Rhf vdd hx 10meg\nRhl hx vss 990meg"), (G_SOURCE, "Bg gx vss v = 0"))
-    with pytest.raises(RuntimeError, match=r"no such vector as 'v\(xdut.g\)'"):
+    with pytest.raises(RuntimeError, match=r"v\(xdut.g\): no such node"):
         run_standin(*FAST, config=config)
 
 

@@ -1,34 +1,48 @@
-Fast path threshold study: how far h sits below vdd at rest, and the drop below a held h that sets g
-* 1. operating point at {vdd}: offset (mV) is vdd - h.
-* 2. h held at {vdd} through 1 Ohm, vdd swept down by 200 mV in 0.5 mV steps: drop_g (mV) is {vdd} - vdd
+Fast path threshold study: how far h sits below vdd at rest, and the drop of vdd that sets g
+* 1. from the released point with h and hf at {vdd}, 2 ms at {vdd}: offset (mV) is vdd - h at the end.
+* 2. h held at that value through 1 Ohm, vdd down by 200 mV at 0.5 mV/us: drop_g (mV) is {vdd} - vdd
 *    where g rises through half of h. It reads -1000 where g does not rise, or where h at rest is not
 *    within 200 mV of vdd, since the deck's own source would then have made the node.
-* Both run at DC, so they give the slow detector's static threshold; on a fall h moves as well, and the
-* ramp bench and the fall-time study judge that.
+* Both are slow for the slow detector, so they give its static threshold for a dip from the rail at
+* rest; on a fall h moves as well, and the ramp bench and the fall-time study judge that. An operating
+* point and a DC sweep gave the same figures at some corners, but at others the solver left h near
+* 0 V or failed to converge at points of the sweep.
 
 .param hold=0
+.param hrest={vdd}
 .csparam vtop_s={vdd}
-Vsup vdd 0 {vdd}
-Vh hx 0 {vdd}
+Vsup vdd 0 pwl(0 {vdd} 10u {vdd} 410u {vdd - 0.2 * hold})
+Vh hx 0 {hrest}
 Rh hx xdut.h {hold > 0 ? 1 : 1e15}
 Crail vdd 0 50p
 Xdut vdd 0 rst_n supervisor
 Cload rst_n 0 100f
-.nodeset v(xdut.vref)=0.6 v(xdut.rel)={vdd} v(xdut.relb)=0 v(xdut.clr)=0 v(xdut.hold)=0 v(xdut.holdb)={vdd} v(xdut.x)={vdd}
+.ic v(xdut.rel)={vdd} v(xdut.relb)=0 v(xdut.vref)=0.6
+.ic v(xdut.clr)=0 v(xdut.hold)=0 v(xdut.holdb)={vdd} v(xdut.x)={vdd}
+.ic v(xdut.h)={hrest} v(xdut.hf)={vdd}
 
 .control
-op
-let offset = 1000 * (v(vdd) - v(xdut.h))
+tran 10n 2m 0 2u
+let n = length(time) - 1
+if time[n] < 1.999m
+  echo "fast: the settling transient stopped early"
+  quit 1
+end
+let offset = 1000 * (v(vdd)[n] - v(xdut.h)[n])
+let hrest = v(xdut.h)[n]
 echo "fast: offset_mV $&offset"
 set offset_s = $&offset
+set hrest_s = $&hrest
+delete all
 
 alterparam hold = 1
+alterparam hrest = $hrest_s
 reset
-let vlow = vtop_s - 0.2
-dc vsup $&vtop_s $&vlow -0.5m
+stop when v(xdut.g) > 0.6
+tran 10n 410u 0 0.5u
 let half = 0.5 * v(xdut.h)
 let v_g = 0
-meas dc v_g find v(vdd) when v(xdut.g)=half rise=1
+meas tran v_g find v(vdd) when v(xdut.g)=half rise=1
 let drop_g = -1000
 if v_g > 0
   let drop_g = 1000 * (vtop_s - v_g)
