@@ -114,7 +114,8 @@ Xlres set rel relb vdd vss sv_nor
 * 2.48 uA to 3.23 uA.
 Xcxc xc vss vss sv_cap_decide
 * xd falls on two bias units, so 14 fF let it cross in under one 1.25 us step of the delay bench,
-* which stalled four of its 111 runs at the release in the CI run of 4409909, with the fast path in
+* which stalled four of its 111 runs at the release in the CI run of 4409909, with the fast path in;
+* with 38 fF three still stall there (CI run of 607ee6c)
 Xcxd xd vdd vss sv_cap_hold
 Xcrel rel vss vss sv_cap_decide
 Xcrelb relb vdd vss sv_cap_decide

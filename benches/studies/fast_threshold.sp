@@ -5,8 +5,8 @@ Fast path threshold study: how far h sits below vdd at rest, and the drop of vdd
 *    within 200 mV of vdd, since the deck's own source would then have made the node.
 * Both are slow for the slow detector, so they give its static threshold for a dip from the rail at
 * rest; on a fall h moves as well, and the ramp bench and the fall-time study judge that. An operating
-* point and a DC sweep gave the same figures at some corners, but at others the solver left h near
-* 0 V or failed to converge at points of the sweep.
+* point and a DC sweep read within 4 mV of these at ss, 125 C and ff, -40 C, but the solver left h
+* near 0 V at tt, 27 C and 165 mV below vdd at ff, 125 C, and failed at points of the sweep at ff.
 
 .param hold=0
 .param hrest={vdd}

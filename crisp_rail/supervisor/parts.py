@@ -192,10 +192,10 @@ NOR_LIMP = MosRow(
 # Fast assertion path. Every PMOS of the held rows has its NWell on the held node that the row's
 # "vdd" port joins, so that no junction to the falling rail drains it.
 #
-# h follows vdd up through a source of one tn unit and down through one hb unit, about 2 mV/us on
-# its 7.9 pF, so the slow detector sees a fall as a drop of vdd below h. Its four-high stack on gp
-# carries a quarter of the unit on the rail side; the NMOS mirror turns it into a pull-down on f2
-# against that unit, and f2 low lets h drive g.
+# h follows vdd up through a source of one tn unit and down through one hb unit, a few nA on its
+# 11.8 pF (about 1 mV/us at ss, -40 C), so the slow detector sees a fall as a drop of vdd below h.
+# Its four-high stack on gp carries a quarter of the unit on the rail side; the NMOS mirror turns it
+# into a pull-down on f2 against that unit, and f2 low lets h drive g.
 FAST_HELD = MosRow(
     "sv_fast_held",
     (pmos("B", 2.0, 10.0, "hm", "hb", "vdd"), pmos("H", 1.0, 10.0, "hb", "hb", "vdd"),
