@@ -252,6 +252,9 @@ column gives the run that covers it now. The path itself is described in the fas
      - On the threshold bench's fall of 1.75 mV/us, ``h`` follows at about 1 mV/us at ss, -40 C (sample 3, in a probe).
        In samples 16 and 24 the slow detector started to fire at 1.065 V and 1.035 V, above the 1.05 V top of the window, and both runs stalled as ``g`` crept up.
      - None yet.
-       A probe that drew the slow detector's four-high stacks as single devices, with the sink on ``hb`` single or two-high, lost the 300 us fall at ff, 125 C by 7.8 mV to 8.3 mV, so it was not kept.
+       Two probes were not kept.
+       A sink on ``hb`` of twice the current let all 40 threshold samples at ss, -40 C run, but lost the 300 us fall at ff, 125 C by 8.7 mV (the probes read only the margins).
+       The slow detector's four-high stacks drawn as single devices, with the sink single or two-high, lost the same fall by 7.8 mV to 8.3 mV.
+       A slow detector that ignores the 1.75 mV/us sag at the slow corner and still catches the 4 mV/us fall at the fast one needs a follow rate of ``h`` that varies less than 4 to 1.75 over the corners.
      - No row, since the threshold rows read ``good``.
        The two stalled runs are in ``signoff/pending`` under the threshold and hysteresis rows (the CI run of 607ee6c).
