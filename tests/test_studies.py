@@ -359,7 +359,7 @@ def fast_detail(detail, name):
 
 
 # h sits 1% below vdd on its divider, 12 mV, and g sets 50 mV below h held there, so 62 mV below the
-# rail, read on 0.5 mV steps
+# rail, read on the deck's fall of 0.5 mV/us
 def test_fast_threshold_against_hand_values():
     value, detail = run_standin(*FAST)
     assert value == pytest.approx(62, abs=0.6)
