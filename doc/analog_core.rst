@@ -206,4 +206,6 @@ gave 0.970 V to 1.029 V (19.7 mV inside) and 1.01% to 1.35%; the divider of 20 b
 re-centred R3 give the figures above. At six of the nominal points the hysteresis read 46.5 mV to
 50.6 mV with the new tap ratio before the decision capacitors were added (single ``signoff sim``
 runs), against 53.1 mV to 59.0 mV with the old ratio, and 48.4 mV to 55.0 mV as built, since the
-capacitors delay the comparator's rise more than its fall.
+capacitors delay the comparator's rise more than its fall. Every hysteresis figure in this note is
+read on ``good`` on 1.75 mV/us ramps in both directions, so it includes the comparator's lag on each
+edge, and the static hysteresis is lower, about the divider's 3.6% step.

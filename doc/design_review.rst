@@ -4,7 +4,7 @@ Design review findings
 The design review of the first plan found ten faults, R1 to R10, a second reading of the plan found nine more, S1 to S4 and C1 to C5, and a third, of the single-ramp delay, found D1 to D5.
 The plan in the crisp-rail architecture carries a fix for each of them, and this table tracks each finding and what covers it now.
 Build steps 1 to 5 exist on the schematic: the primitives, their signoff run, the analog core, the release ramp and output stage with the ``ramp``, ``delay`` and ``current`` benches, and the fast assertion path with the ``response`` and ``ripple`` benches, all in CI.
-The fast path's own findings, F1 to F5, follow the table.
+The fast path's own findings, F1 to F6, follow the table.
 The studies that ``make studies`` records are in ``doc/studies``.
 A study that misses its bound is listed in ``signoff/pending`` under ``study:design_review``.
 Where a cover does not exist yet, the last column names the build step, as numbered in the Build order section of the crisp-rail architecture, that adds it.
@@ -45,6 +45,7 @@ Where a cover does not exist yet, the last column names the build step, as numbe
      - Both thresholds are taken where ``good`` switches, with ``good`` labelled in the top cell and the tap switch driven from ``good``.
        The tap is about 105 kOhm for a 5% step.
      - The ``threshold`` bench reads both thresholds on ``good`` and meets the ``hysteresis`` rows on the schematic (52.2 mV to 60.1 mV over the corners and all 160 samples).
+       Both are read on 1.75 mV/us ramps, so each figure includes the comparator's lag on each edge, and the static hysteresis is lower, about the divider's 3.6% step.
        The shorted-hysteresis study (``make study-hysteresis-shorted``) applies ``tests/faults/hysteresis_shorted.patch`` and reads 13.7 mV at tt, 27 C and 16.5 mV at ss, -40 C, below 20 mV.
        The tap is 4 of 72 divider units, a 4% step.
        The ``hysteresis_shorted`` fault entry in ``signoff/supervisor.toml`` applies the same patch and must fail ``spec:hysteresis``.
@@ -129,7 +130,8 @@ Where a cover does not exist yet, the last column names the build step, as numbe
      - The fall runs in ``{tramp}`` and is judged against the part's own threshold at 1.75 mV/us, taken by the same deck.
        A fast assertion path clears the latch on a fast fall.
      - The ``ramp`` bench measures both falls at every corner, and the 1 us falls over the samples too.
-       With the fast path every run that ended holds reset: least 55.6 mV on 1 us (30.8 mV over the samples) and 95.9 mV on 100 us (the CI run of 607ee6c).
+       With the fast path every run that ended on the schematic holds reset: least 55.6 mV on 1 us (30.8 mV over the samples) and 95.9 mV on 100 us (the CI run of 607ee6c).
+       With the parts' extracted parasitics reset is asserted below the falling threshold on 1 us falls at ss, 125 C, at the nominal corner and in most samples, so the row fails there (F6).
        On the lean netlist, before the path, both missed: -727 mV to -674 mV on 1 us and -65.8 mV to -38.2 mV on 100 us.
    * - S3. A part that never releases reset passes
      - A missing release printed the end of the sweep, many milliseconds, which met a row that has only a minimum.
@@ -210,8 +212,8 @@ Fast assertion path
 -------------------
 
 The fast assertion path of build step 5 changed the architecture, so its own failing cases are
-listed here. Each was worked through on probe decks while the path was designed, and the last
-column gives the run that covers it now. The path itself is described in the fast path note.
+listed here. F1 to F5 were worked through on probe decks while the path was designed, and the last
+column gives the run that covers each now. The path itself is described in the fast path note.
 
 .. list-table::
    :header-rows: 1
@@ -227,14 +229,16 @@ column gives the run that covers it now. The path itself is described in the fas
      - Two detectors.
        The fast one holds ``hf``, which follows the rail down quickly and up slowly, and its output ``f`` pulls ``rst_n`` low directly as well as through the guard.
        The slow one holds ``h`` on 11.8 pF and covers the falls that ``hf`` follows.
-     - ``reset_held`` and ``reset_held_mc`` on the 1 us falls, least 55.6 mV over the corners and 30.8 mV over the samples (the CI run of 607ee6c).
+     - ``reset_held`` and ``reset_held_mc`` on the 1 us falls, least 55.6 mV over the corners and 30.8 mV over the samples on the schematic (the CI run of 607ee6c).
+       With the parts' extracted parasitics both fail on 1 us falls at ss, 125 C (F6).
        ``response_time``, 0.013 us to 0.018 us against 2 us.
        The fall-time study (``make study-fall-time``) is met on every fall from 1 us to 10 ms at tt, 27 C and ss, -40 C, least 2.10 mV on the 1 ms fall at tt, 27 C.
    * - F2. A shallow 0.1 us dip
      - The delay bench's dip to 1.1 V falls 100 mV in 0.1 us, as steep as a fast fall, but stays above every threshold.
        A detector that fires on slope alone asserts on every such dip, and one with a static threshold of a few mV fires on noise.
      - Both detectors fire on a drop below a held node, never on slope alone, so noise and slow wander do not trip them.
-       The 1.1 V dip is deep and fast enough to leave ``hf`` behind, so it does assert, and it then costs the full release delay, which the delay bench scores (D5).
+       The 1.1 V dip with 0.1 us edges is deep and fast enough to leave ``hf`` behind, so it does assert, and it then costs the full release delay, which the delay bench scores (D5).
+       With 1 us edges, at tt and ss, 125 C, it trips the path only part way with the parts' extracted parasitics and gets no release delay (F6).
      - The delay bench's 1.1 V dip at every point of ``release_delay``, where the fast detector asserts reset at every point that ran and each release comes at least 2731 us after the rail returns (the CI run of 607ee6c).
        The fast-threshold study (``make study-fast-threshold``) reads the slow detector's static threshold at DC, 70 mV to 112 mV below the rail at rest over five corners against a bound of 20 mV, and 86.7 mV at tt, 27 C against 70 mV by hand (24 mV of offset and ``n VT ln 4`` with n of 1.3).
    * - F3. The 100 kHz ripple
@@ -258,3 +262,7 @@ column gives the run that covers it now. The path itself is described in the fas
        A slow detector that ignores the 1.75 mV/us sag at the slow corner and still catches the 4 mV/us fall at the fast one needs a follow rate of ``h`` that varies less than 4 to 1.75 over the corners.
      - No row, since the threshold rows read ``good``.
        The two stalled runs are in ``signoff/pending`` under the threshold and hysteresis rows (the CI run of 607ee6c).
+   * - F6. Extracted parasitics delay the fast path
+     - At ss, 125 C, 1 us falls assert reset late and a 1 us dip to 1.10 V releases it before the rail returns.
+     - None yet.
+     - No bench yet; ``reset_held*`` and ``release_delay*`` pending.

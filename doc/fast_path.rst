@@ -38,8 +38,13 @@ Operation
 While either detector fires, ``holdb`` is pulled low at once, so ``clr`` rises within nanoseconds.
 It asserts ``rst_n``, clears the release latch and empties ``x``, as a fall of ``good`` does. The
 same output also takes ``gin`` low, which raises ``hold``, so when the detector lets go the clear
-still lasts the guard of 20 us to 55 us on the restored rail. Every assertion is therefore
-followed by the full release delay, which covers design review items C1 and D1. ``f`` also pulls
+still lasts the guard of 20 us to 55 us on the restored rail. An assertion in which the detector
+trips fully is therefore followed by the full release delay, which covers design review items C1 and
+D1. A partial trip gives a short reset with no delay. With the parts' extracted parasitics, a dip
+from 1.2 V to 1.10 V falling in 1 us, at tt and ss, 125 C, raises ``f`` only part way, below the
+reader of the three-input NOR, so ``hold`` never rises, ``clr`` stops short of the rail and ``x`` is
+not emptied. The latch sets again when ``clr`` falls, and reset is released while the rail is still
+low, which fails ``release_delay``. A 1 MHz ripple at ff, 125 C does the same. ``f`` also pulls
 ``rst_n`` low directly, which saves the two gate delays of the clear on a 1 us fall.
 
 **Slow detector.** ``h`` is joined to ``vdd`` by two PMOS devices in series. Towards ``h`` the
@@ -106,7 +111,8 @@ schematic, and the fall-time study from ``make study-fall-time`` on the same net
      - 0.95 V to 1.05 V
      - 9 of 9, 158 of 160
    * - ``hysteresis``, ``hysteresis_mc``
-     - 46.7 mV (ss, 125 C, sample 16)
+     - 46.7 mV (ss, 125 C, sample 16), read on 1.75 mV/us ramps with the comparator's lag on each
+       edge; the static hysteresis is lower, about the divider's 3.6% step
      - 20 mV to 80 mV
      - 9 of 9, 158 of 160
    * - ``supply_current``
@@ -114,7 +120,8 @@ schematic, and the fall-time study from ``make study-fall-time`` on the same net
      - at most 3 uA
      - 9 of 9
    * - ``reset_held``, 1 us falls
-     - 55.6 mV at ss, 125 C
+     - 55.6 mV at ss, 125 C on the schematic; with the parts' extracted parasitics reset is
+       asserted below the falling threshold at ss, 125 C, so the row fails there
      - at least 0 mV
      - 9 of 9
    * - ``reset_held``, 100 us falls
@@ -126,7 +133,9 @@ schematic, and the fall-time study from ``make study-fall-time`` on the same net
      - at least 0 mV
      - 9 of 9
    * - ``reset_held_mc``, 1 us falls
-     - 30.8 mV (ss, 125 C, sample 12)
+     - 30.8 mV (ss, 125 C, sample 12) on the schematic; with the parts' extracted parasitics most
+       samples at ss, 125 C and some at ss, -40 C assert below their falling threshold, so the row
+       fails
      - at least 0 mV
      - 159 of 160
    * - ``reset_held_mc``, 10 ms falls
@@ -209,8 +218,9 @@ short to carry ``f`` over its reader.
 The figures come from the fast detector with the 4/2 um held-node device and the 0.4/2 um
 sense device on ``hf`` (1.97 pF), and the slow detector's average on ``h`` (11.8 pF). The binding
 rows leave little room at 1 MHz. A fast detector that ignored a 100 mV edge at 0.2 V/us would fire
-later on every fast fall, and the 1 us falls now hold reset with 30.8 mV to spare over the samples.
-That trade has not been simulated.
+later on every fast fall, and that trade has not been simulated. The 1 us falls hold reset with
+30.8 mV to spare over the samples on the schematic, but not with the parts' extracted parasitics at
+ss, 125 C, where reset is asserted below the falling threshold.
 
 Cost
 ----
